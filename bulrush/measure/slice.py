@@ -1,0 +1,107 @@
+"""Bit decisions and margins of the slice bench.
+
+    python3 -m bulrush.measure.slice RUN_FOLDER
+"""
+
+import sys
+from pathlib import Path
+
+import numpy
+
+from .log import scalars
+from .wrdata import MeasureError, read
+
+BITS = (0, 1, 0, 1, 1, 0)
+BIT_TIME = 2e-6
+SAMPLES_PER_BIT = 4
+FIRST_EDGE = 0.45e-6
+READ_DELAY = 0.2e-6
+DECIDED = (2, 3)
+
+
+def sample_edges(bits=BITS):
+    return FIRST_EDGE + numpy.arange(len(bits) * SAMPLES_PER_BIT) * BIT_TIME / SAMPLES_PER_BIT
+
+
+def null_code(codes, difference):
+    """The code whose latch-input difference lies nearest zero, from a static sweep in either order."""
+    codes, difference = numpy.asarray(codes, float), numpy.asarray(difference, float)
+    if len(codes) < 2 or len(codes) != len(difference):
+        raise MeasureError("the code sweep needs two or more points")
+    if not (difference.min() < 0 < difference.max()):
+        raise MeasureError(f"the offset lies outside the code range: the difference runs from {difference.min():.4g} to {difference.max():.4g} V")
+    return int(round(codes[int(numpy.argmin(numpy.abs(difference)))]))
+
+
+def decisions(time, dout, vdd, bits=BITS):
+    """Each sample's latch decision, read after the edge; a level between the rails is no decision."""
+    time, dout = numpy.asarray(time, float), numpy.asarray(dout, float)
+    reads = sample_edges(bits) + READ_DELAY
+    if reads[-1] > time[-1] or reads[0] < time[0]:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.3g} us, before the last read at {reads[-1] * 1e6:.3g} us")
+    levels = numpy.interp(reads, time, dout)
+    decided = numpy.where(levels > 0.9 * vdd, 1, numpy.where(levels < 0.1 * vdd, 0, -1))
+    return decided
+
+
+def bit_errors(decided, bits=BITS):
+    """A bit is right when its last two samples are."""
+    decided = numpy.asarray(decided).reshape(len(bits), SAMPLES_PER_BIT)
+    return sum(int(any(decided[index, sample] != bit for sample in DECIDED)) for index, bit in enumerate(bits))
+
+
+def margins(time, difference, gain, bits=BITS):
+    """Each bit's margin referred to the detector output: the worse of its decided samples, positive when right."""
+    if gain <= 0:
+        raise MeasureError(f"the gain from the detector output is {gain:.4g}, not positive")
+    at_edges = numpy.interp(sample_edges(bits), time, difference).reshape(len(bits), SAMPLES_PER_BIT) / gain
+    sign = numpy.where(numpy.asarray(bits) == 1, 1.0, -1.0)
+    return numpy.array([min(sign[index] * at_edges[index, sample] for sample in DECIDED) for index in range(len(bits))])
+
+
+def figures(folder):
+    folder = Path(folder)
+    log = scalars(folder / "run.log", ["gain_ac", "noise_out", "null_meas", "slice_code", "vdd_run"])
+    sweep = read(folder / "null.txt", needed=["v-sweep", "vdiff"])
+    tran = read(folder / "tran.txt", needed=["time", "v(dout)", "v(xrx.amp2p)", "v(xrx.amp2n)"])
+    null = null_code(sweep["v-sweep"], sweep["vdiff"])
+    if int(round(log["slice_code"])) != min(null + 3, 15):
+        raise MeasureError(f"the deck sliced at code {log['slice_code']:g}, not the null {null} plus three")
+    time = numpy.array(tran["time"])
+    difference = numpy.array(tran["v(xrx.amp2p)"]) - numpy.array(tran["v(xrx.amp2n)"])
+    decided = decisions(time, tran["v(dout)"], log["vdd_run"])
+    bit_margin = margins(time, difference, log["gain_ac"])
+    sigma = log["noise_out"] / log["gain_ac"]
+    if sigma <= 0:
+        raise MeasureError("the noise estimate is not positive")
+    ones = [value for value, bit in zip(bit_margin, BITS) if bit == 1]
+    zeros = [value for value, bit in zip(bit_margin, BITS) if bit == 0]
+    found = {"bit_errors": bit_errors(decided), "null_code": null, "slice_code": int(round(log["slice_code"])),
+             "gain": log["gain_ac"], "sigma_uv": sigma * 1e6,
+             "margin_one_sigma": min(ones) / sigma, "margin_zero_sigma": min(zeros) / sigma}
+    found |= {f"bit{index}_margin_uv": value * 1e6 for index, value in enumerate(bit_margin)}
+    found |= {f"bit{index}_samples": "".join("x" if value < 0 else str(value) for value in row)
+              for index, row in enumerate(decided.reshape(len(BITS), SAMPLES_PER_BIT))}
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m bulrush.measure.slice RUN_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        found = figures(argv[0])
+    except MeasureError as error:
+        print(f"slice: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        if isinstance(value, str):
+            print(f"samples of {name[:-8]}: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

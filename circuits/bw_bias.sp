@@ -1,0 +1,94 @@
+* bulrush-wake reference currents
+
+.subckt bw_bias ib_det ib_amp1 ib_amp2 ib_dac vdd vss
+
+* beta multiplier core
+xm3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16, 1.0 mV sigma for the mirror ratio
+xm4 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm3
+xm1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 23, weak inversion for a PTAT delta Vgs
+xm2a pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight units of xm1, delta Vgs 70 mV
+xm2b pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2c pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2d pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2e pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2f pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2g pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2h pg ng ns vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias resistor, five units
+xr1 ns nr1 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xr2 nr1 nr2 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xr3 nr2 nr3 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xr4 nr3 nr4 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xr5 nr4 vss vss sky130_fd_pr__res_high_po w=0.35 l=139
+
+* ptat outputs
+xo1 ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xm3, long for output resistance
+xo2 ib_amp1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xo3 ib_amp2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* flat reference
+* xmb carries vgs(xma)/ra plus the ptat sink xmp, and their temperature slopes cancel
+xpd fd pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 50 nA into xma
+xma fd fg vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low vgs, headroom for xpf at ss
+xmb fp fd fg vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, 1/gm well below ra
+xmp fg ng vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ a third of xm1, sets the ptat share
+xcd fd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the vgs loop, it rings without
+xpf fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ short and wide for a low vsg, headroom at ss
+xpo ib_dac fp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one third of xpf
+
+* flat reference resistor, 41 units of the bias resistor
+xra1 fg fr1 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra2 fr1 fr2 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra3 fr2 fr3 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra4 fr3 fr4 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra5 fr4 fr5 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra6 fr5 fr6 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra7 fr6 fr7 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra8 fr7 fr8 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra9 fr8 fr9 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra10 fr9 fr10 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra11 fr10 fr11 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra12 fr11 fr12 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra13 fr12 fr13 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra14 fr13 fr14 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra15 fr14 fr15 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra16 fr15 fr16 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra17 fr16 fr17 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra18 fr17 fr18 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra19 fr18 fr19 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra20 fr19 fr20 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra21 fr20 fr21 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra22 fr21 fr22 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra23 fr22 fr23 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra24 fr23 fr24 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra25 fr24 fr25 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra26 fr25 fr26 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra27 fr26 fr27 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra28 fr27 fr28 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra29 fr28 fr29 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra30 fr29 fr30 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra31 fr30 fr31 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra32 fr31 fr32 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra33 fr32 fr33 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra34 fr33 fr34 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra35 fr34 fr35 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra36 fr35 fr36 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra37 fr36 fr37 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra38 fr37 fr38 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra39 fr38 fr39 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra40 fr39 fr40 vss sky130_fd_pr__res_high_po w=0.35 l=139
+xra41 fr40 vss vss sky130_fd_pr__res_high_po w=0.35 l=139
+
+* start-up
+* su starts low with the supply, so xs1 injects into ng until the core copy xps lifts su to vdd.
+xs1 ng su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ above 1 uA at ss with su low
+xps su pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xm3, lifts su within 5 us at ss
+xmk su vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off-state leak only, holds su low while the core is dead
+xcs su vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ keeps su low through the supply ramp against the gate coupling of xs1
+
+* wire loads
+cw_pg pg vss 10f $ mirror gate line, about 100 um
+cw_ng ng vss 5f $ about 50 um
+
+.ends bw_bias

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed by reviewers who had only the
+requirements and the plan. They worked concrete cases through it by hand and
+reported the faults that they could show. A second reading of the plan added
+R1 to R3. Each fault below is tied to the test or run that covers it, or to
+the release that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With 25 mV at the gates the detector step is 0.74 mV at 27 C and
+       0.65 mV at 70 C, below a slicing level of four 190 uV steps, so every
+       '1' is lost.
+     - blocks a requirement
+     - At least 40 mV at the gates at nominal and 30 mV in the worst case, and
+       a slicing level of three 170 uV steps.
+     - Rows slice_tt and slice, with the slice bench printing each bit's
+       margin. The model's pattern row follows in the third release.
+   * - DR2
+     - A binary search with majority decisions ends on the largest code below
+       the 50% point, so the shipped residual lies anywhere in one step.
+       Binary weighting also gave a major carry with a step sigma of 0.39 LSB.
+     - blocks a requirement
+     - A trim-mode unit (half) lowers the threshold by half a step during the
+       search, and the 31 units are thermometer coded.
+     - bw_dac carries the half unit and the thermometer units. The logic
+       bench and a transistor and logic run of the trim mode follow with
+       bw_logic in the third release.
+   * - DR3
+     - A match chosen for the largest nominal gate voltage falls to -4.0 dB
+       with a coupling of 0.05 and the MIM capacitors 5% off, and to -2.4 dB
+       at 10%.
+     - likely fails s11
+     - The kQ tool maximises the worst-case gate voltage over MIM and gate
+       capacitance at 10% and a coupling of -0.05, 0 and 0.05, with S11 at
+       most -6 dB in every case and -10 dB at nominal.
+     - Row s11 at every coupling and corner, and a test of the chosen values
+       at every worst case.
+   * - DR4
+     - The stored equation (3) of the kQ letter lacks the leading 1 of its
+       numerator, so at Cc = 0 it gives Z11 = R (7.7 ohm for 5 nH of Q 10)
+       instead of R + jwL.
+     - likely fails s11
+     - Z is built from the inductance matrix and the admittance of Cc.
+     - A test that Z11 reduces to R + jwL at Cc = 0, and a test of the tool's
+       gate voltage against an ngspice .ac run of bw_match and bw_balun.
+   * - DR5
+     - A 190 uV step held to 4% over temperature reaches 197.6 uV, and a unit
+       current mirrored from the PTAT core makes the step 217 uV at 70 C,
+       which moves the correction of a 1.72 mV offset by 246 uV.
+     - likely fails dac_lsb and residual_offset
+     - A 170 uV step within 8%, units fed from a flat voltage over a
+       res_high_po matched to the bias resistor, and an offset sigma of at
+       most 0.55 mV.
+     - Rows dac_lsb and residual_offset at 0 C and 70 C on every corner.
+   * - DR6
+     - The matcher compares all four sample phases, so wake stays high for
+       three or four clocks of one pattern.
+     - likely fails logic_bench
+     - wake pulses on the first match and re-arms 32 clocks later.
+     - The logic bench, with bw_logic in the third release.
+   * - DR7
+     - After a '1' at -10 dBm the hold capacitor discharges only through the
+       tail, so the following '0' stays above the slicing level for a whole
+       bit.
+     - margin risk
+     - The hold capacitor is no larger than the stage-1 gate load, so the
+       detector pole is at least 2 MHz.
+     - A 1011 burst at -10 dBm among the crossings run outside CI, in the
+       second release.
+   * - DR8
+     - 6 us of carrier through about 200 devices costs 7 to 20 minutes a
+       slice run, and a layout fault caught by residual_offset would rerun 96
+       trim runs.
+     - margin risk
+     - The slice bench sets no global maximum time step, its measured
+       single-core time sets its minutes, and the layout fault is aimed at
+       LVS.
+     - The CPU time of each bench, measured on one core and recorded in the
+       README.
+   * - R1
+     - The pattern is 11110000 and another device sends 10100000 at -30 dBm.
+       dout rises about 0.1 us after a '1' starts and falls about 0.7 us
+       after it ends, so a sample 0.3 us into each bit reads the OR of that
+       bit and the one before, and the eight samples of that phase read
+       11110000.
+     - false wake
+     - The matcher compares only on clocks that lie two, modulo four, after
+       the latest rise of dout, which fall late in a bit.
+     - The logic bench with this wrong pattern, requiring no wake, with
+       bw_logic in the third release.
+   * - R2
+     - If the start-up fails at ss_cold, the final current is leakage and is
+       reached soon after the ramp, so a bench that times 90% of the final
+       current passes a dead bias. A first crossing also passes a current
+       that the start-up lifts briefly before it collapses.
+     - blocks a requirement
+     - The target is 90% of the live operating-point current at that corner,
+       the time is that of the last upward crossing, and the run fails if the
+       current does not stay above the target to the end of its window.
+     - Row bias_startup, its measurement tests, and the planted start-up
+       fault.
+   * - R3
+     - The margin of the smallest '1' leaves out up to 100 uV of drift at
+       70 C, so it is 0.145 mV, about 1.4 sigma of the planned noise, and
+       about 7% of such samples would be read as '0'. Transient runs have no
+       device noise, so the slice row cannot see it.
+     - margin risk
+     - The slice bench takes the null at 27 C and slices at the corner's
+       temperature, so its margins contain the drift, and the rows
+       margin_one and margin_zero hold both bit values to a minimum in
+       sigma of the .noise estimate.
+     - Rows margin_one and margin_zero of the project's configuration at
+       every corner, at zero coupling. The worst coupling case is listed as
+       pending until the model carries it.

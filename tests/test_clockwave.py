@@ -1,0 +1,30 @@
+from pathlib import Path
+
+from bulrush import clockwave
+
+
+def test_ramp_times_rise_and_period_matches_the_bit_grid():
+    points = clockwave.ramp_points()
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert abs(times[-1] - clockwave.FIRST_EDGE - clockwave.PERIOD) < 1e-15
+    # four samples a bit at 500 kb/s
+    assert clockwave.PERIOD * 4 == 2e-6
+
+
+def test_ramp_falls_once_and_rises_once_a_period():
+    levels = [level for _, level in clockwave.ramp_points()]
+    falls = sum(1 for earlier, later in zip(levels, levels[1:]) if earlier == 1.0 and later < 1.0)
+    rises = sum(1 for earlier, later in zip(levels, levels[1:]) if earlier < 1.0 and later == 1.0)
+    assert (falls, rises) == (1, 1)
+
+
+def test_fine_points_cover_the_decision():
+    fine = [time - clockwave.FIRST_EDGE for time, _ in clockwave.ramp_points()
+            if clockwave.FIRST_EDGE < time <= clockwave.FIRST_EDGE + clockwave.FINE_SPAN + 1e-15]
+    assert len(fine) == round(clockwave.FINE_SPAN / clockwave.FINE_STEP)
+    assert max(later - earlier for earlier, later in zip(fine, fine[1:])) < 1.01 * clockwave.FINE_STEP
+
+
+def test_committed_clock_deck_is_the_generated_one():
+    assert Path("benches/clock.sp").read_text() == clockwave.deck()

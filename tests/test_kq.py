@@ -1,0 +1,262 @@
+import json
+import math
+import re
+
+import numpy
+import pytest
+
+from bulrush import kq
+from bulrush.kit import model_lines, run_ngspice
+
+CASES = kq.ROOT / "tests" / "cases"
+OMEGA = 2 * math.pi * kq.CENTRE
+
+
+def geometry():
+    return json.loads((CASES / "kq_geometry.json").read_text())
+
+
+# theory at cc = 0
+
+def test_z11_is_winding_impedance_without_cc():
+    transformer = kq.Transformer(l1=5e-9, n=1, k=0.7, cc=0)
+    z = kq.transformer_z(transformer, kq.CENTRE)[0]
+    assert z[0, 0] == pytest.approx(7.6655 + 76.655j, rel=1e-4)
+    assert z[1, 1] == pytest.approx(z[0, 0], rel=1e-12)
+    assert z[1, 0] == pytest.approx(0.7j * 76.655, rel=1e-4)
+
+
+def test_z_matrix_scales_with_turns_ratio():
+    z = kq.transformer_z(kq.Transformer(l1=2e-9, n=3, k=-0.6, cc=0), kq.CENTRE)[0]
+    assert z[1, 1].imag == pytest.approx(9 * OMEGA * 2e-9, rel=1e-9)
+    assert z[1, 0].imag == pytest.approx(-0.6 * 3 * OMEGA * 2e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("n", [1, 3])
+def test_kq_is_k_omega_l_over_r_without_cc(n):
+    transformer = kq.Transformer(l1=5e-9, n=n, k=0.7, cc=0)
+    z = kq.transformer_z(transformer, [kq.CENTRE, kq.CENTRE / 2])
+    assert kq.kq_product(z) == pytest.approx([7.0, 3.5], rel=1e-9)
+    assert kq.esr(z)[0] == pytest.approx(n * 7.6655, rel=1e-4)
+
+
+def test_max_efficiency_of_known_kq():
+    assert kq.max_efficiency(7.0) == pytest.approx(49 / (1 + math.sqrt(50)) ** 2, rel=1e-12)
+    assert kq.max_efficiency(0.0) == 0.0
+
+
+# theory with cc
+
+def test_matrix_agrees_with_corrected_letter_equations():
+    transformer = kq.Transformer(l1=1e-9, n=1, k=0.5, cc=100e-15)
+    frequency = numpy.array([1e9, 5e9, 12e9])
+    z = kq.transformer_z(transformer, frequency)
+    resistance = kq.winding_resistance(1e-9)
+    z11, z21 = kq.letter_z(1e-9, 0.5, 100e-15, resistance, frequency)
+    assert z[:, 0, 0] == pytest.approx(z11, rel=1e-9)
+    assert z[:, 1, 0] == pytest.approx(z21, rel=1e-9)
+
+
+def test_negative_k_gives_lower_peak():
+    positive = kq.Transformer(l1=1e-9, n=1, k=0.5, cc=100e-15)
+    negative = kq.Transformer(l1=1e-9, n=1, k=-0.5, cc=100e-15)
+    assert kq.peak_frequency(positive) == pytest.approx(15.9155e9, rel=1e-4)
+    assert kq.peak_frequency(negative) == pytest.approx(9.1888e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("k", [0.6, -0.6])
+def test_peak_is_the_pole_of_z21(k):
+    transformer = kq.Transformer(l1=1.5e-9, n=2.5, k=k, cc=60e-15)
+    expected = kq.peak_frequency(transformer)
+    frequency = numpy.linspace(0.5, 1.5, 20001) * expected
+    z = kq.transformer_z(transformer, frequency)
+    assert frequency[numpy.argmax(numpy.abs(z[:, 1, 0]))] == pytest.approx(expected, rel=1e-3)
+
+
+def test_interwinding_for_peak_inverts_peak_frequency():
+    cc = kq.interwinding_for_peak(2e-9, 3, -0.4)
+    assert kq.peak_frequency(kq.Transformer(l1=2e-9, n=3, k=-0.4, cc=cc)) == pytest.approx(kq.CENTRE, rel=1e-12)
+
+
+# geometry
+
+def test_geometry_gives_wheeler_inductance_and_plate_cc():
+    transformer = kq.transformer_from_geometry(geometry())
+    assert transformer.l1 == pytest.approx(2.4764e-10, rel=1e-4)
+    assert transformer.n == 2
+    assert transformer.l2 == pytest.approx(4 * 2.4764e-10, rel=1e-4)
+    assert transformer.k == 0.75
+    assert transformer.cc == pytest.approx(181.5e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("outer_diameter_um", -300), ("trace_width_um", 0), ("dielectric_um", 0), ("turns_secondary", -2),
+    ("coupling", 1.0), ("coupling", -1.2), ("permittivity", float("nan")), ("coupling", float("nan")),
+    ("inner_diameter_um", 400), ("turns_primary", "one"),
+])
+def test_garbled_geometry_fails(field, value):
+    bad = geometry()
+    bad[field] = value
+    with pytest.raises(kq.FrontEndError, match=field.split("_")[0]):
+        kq.transformer_from_geometry(bad)
+
+
+@pytest.mark.parametrize("field", kq.GEOMETRY_FIELDS)
+def test_geometry_without_a_field_fails(field):
+    bad = geometry()
+    del bad[field]
+    with pytest.raises(kq.FrontEndError, match=f"no field {field}"):
+        kq.transformer_from_geometry(bad)
+
+
+@pytest.mark.parametrize("values", [
+    dict(l1=-1e-9, n=2, k=0.5, cc=50e-15), dict(l1=0, n=2, k=0.5, cc=50e-15), dict(l1=1e-9, n=2, k=1.0, cc=50e-15),
+    dict(l1=1e-9, n=math.nan, k=0.5, cc=50e-15), dict(l1=1e-9, n=2, k=0.5, cc=-1e-15),
+])
+def test_garbled_values_fail(values):
+    with pytest.raises(kq.FrontEndError):
+        kq.Transformer(**values)
+
+
+def test_command_line_rejects_garbled_geometry(tmp_path, capsys):
+    bad = geometry()
+    bad["coupling"] = 1.5
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(bad))
+    assert kq.main(["analyse", "--geometry", str(path)]) != 0
+    assert "coupling" in capsys.readouterr().err
+    path.write_text("{\"outer_diameter_um\": 300,")
+    assert kq.main(["analyse", "--geometry", str(path)]) != 0
+    assert kq.main(["analyse", "--geometry", str(tmp_path / "absent.json")]) != 0
+    assert kq.main(["analyse", "--l1", "2n", "--n", "3", "--k", "0.7"]) != 0
+    assert kq.main(["analyse", "--l1", "2n", "--n", "3", "--k", "0.7", "--cc", "nan"]) != 0
+
+
+def test_command_line_analyses_geometry(capsys):
+    assert kq.main(["analyse", "--geometry", str(CASES / "kq_geometry.json")]) == 0
+    printed = capsys.readouterr().out
+    assert re.search(r"L1 0\.2476 nH", printed)
+    assert re.search(r"Cc 181\.5 fF", printed)
+
+
+# front end
+
+def test_source_emf_of_minus_38_dbm():
+    assert kq.source_emf() == pytest.approx(2 * 3.981e-3, rel=1e-3)
+
+
+def test_worst_cases_hold_every_corner_with_nominal_first():
+    cases = kq.worst_cases()
+    assert cases[0] == dict(mim=1.0, gate=1.0, k_couple=0.0)
+    assert len(cases) == 27
+    assert {case["k_couple"] for case in cases} == {-0.05, 0.0, 0.05}
+    assert {case["mim"] for case in cases} == {0.9, 1.0, 1.1}
+
+
+def test_worst_is_picked_in_either_order():
+    front = kq.read_values()
+    nominal = dict(mim=1.0, gate=1.0, k_couple=0.0)
+    low = dict(mim=0.9, gate=1.1, k_couple=-0.05)
+    high = dict(mim=1.1, gate=0.9, k_couple=0.05)
+    forward = kq.evaluate(front, [nominal, low, high])
+    backward = kq.evaluate(front, [nominal, high, low])
+    singles = [kq.evaluate(front, [case]) for case in (nominal, low, high)]
+    s11 = [single["s11_worst_db"] for single in singles]
+    vgate = [single["vgate_worst"] for single in singles]
+    assert len({round(value, 2) for value in s11}) == 3
+    assert len({round(value, 5) for value in vgate}) == 3
+    for figures in (forward, backward):
+        assert figures["s11_worst_db"] == pytest.approx(max(s11), abs=1e-9)
+        assert figures["vgate_worst"] == pytest.approx(min(vgate), rel=1e-9)
+        assert figures["s11_nominal_db"] == pytest.approx(s11[0], abs=1e-9)
+        assert figures["vgate_nominal"] == pytest.approx(vgate[0], rel=1e-9)
+
+
+def test_values_file_round_trip(tmp_path):
+    front = kq.read_values()
+    figures = kq.evaluate(front)
+    path = tmp_path / "values.spice"
+    path.write_text(kq.spice_values(front, "test", figures))
+    again = kq.read_values(path)
+    assert again.transformer.l2 == pytest.approx(front.transformer.l2, rel=1e-6)
+    assert again.gate == front.gate
+    assert kq.evaluate(again)["vgate_nominal"] == pytest.approx(figures["vgate_nominal"], rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", ".param lm_h = 1e-9\n", "* gate load 5 fF\n.param lm_h = 1e-9 cm_w = 5\n"])
+def test_garbled_values_file_fails(tmp_path, text):
+    path = tmp_path / "values.spice"
+    path.write_text(text)
+    with pytest.raises(kq.FrontEndError):
+        kq.read_values(path)
+    with pytest.raises(kq.FrontEndError, match="no values file"):
+        kq.read_values(tmp_path / "absent.spice")
+
+
+def test_values_file_names_its_generator():
+    first = kq.VALUES_FILE.read_text().splitlines()[0]
+    assert first.startswith("* generated by bulrush.kq") and "python3 -m bulrush.kq choose" in first
+
+
+def test_chosen_values_meet_s11_targets():
+    figures = kq.evaluate(kq.read_values())
+    assert figures["s11_nominal_db"] <= kq.S11_NOMINAL_DB
+    assert figures["s11_worst_db"] <= kq.S11_WORST_DB
+
+
+def test_chosen_values_meet_gate_voltage_targets():
+    figures = kq.evaluate(kq.read_values())
+    assert figures["vgate_nominal"] >= kq.VGATE_NOMINAL
+    assert figures["vgate_worst"] >= kq.VGATE_WORST
+
+
+def test_chosen_values_put_peak_in_band():
+    assert kq.peak_frequency(kq.read_values().transformer) == pytest.approx(kq.CENTRE, rel=2e-3)
+
+
+# gate load
+
+def test_gate_load_of_known_network():
+    load = kq.gate_load(detector=CASES / "kq_gate_detector.sp", bias=CASES / "kq_gate_bias.sp")
+    assert load.capacitance == pytest.approx(100e-15, rel=1e-3)
+    assert load.conductance == pytest.approx(50e-6, rel=1e-3)
+    assert load.bridge == pytest.approx(50e-15, rel=1e-3)
+    assert load.bridge_conductance == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_gate_load_without_detector_fails(tmp_path):
+    with pytest.raises(kq.FrontEndError, match="missing"):
+        kq.gate_load(detector=tmp_path / "absent.sp", bias=CASES / "kq_gate_bias.sp")
+
+
+# against ngspice
+
+@pytest.mark.parametrize("k_couple", [-0.05, 0.0, 0.05])
+def test_gate_voltage_and_s11_agree_with_ngspice(tmp_path, k_couple):
+    front = kq.read_values()
+    circuits = kq.ROOT / "circuits"
+    deck = ["front end against the kq tool", *model_lines("tt"), ".temp 27",
+            f".include {circuits / 'frontend_values.spice'}",
+            *(f".include {circuits / name}.sp" for name in ("bw_match", "bw_balun", "bw_detector", "bw_bias")),
+            "vdd vdd 0 1.8",
+            f"vport port 0 dc 0 ac {kq.source_emf()}", "rport port rf_in 50",
+            "xmatch rf_in line 0 bw_match", "xbalun line gp gn vb 0 bw_balun",
+            "xdetector gp gn vb outp outn ib_det vdd 0 bw_detector",
+            "xbias ib_det ib_amp1 ib_amp2 ib_dac vdd 0 bw_bias",
+            "rload1 ib_amp1 0 1meg", "rload2 ib_amp2 0 1meg", "rload3 ib_dac 0 1meg",
+            f"kc1 l.xmatch.lm l.xbalun.l1 {k_couple}",
+            f"kc2 l.xmatch.lm l.xbalun.l2a {k_couple}",
+            f"kc3 l.xmatch.lm l.xbalun.l2b {k_couple}",
+            ".control", "ac lin 3 2.40g 2.48g",
+            "let vg = mag(v(gp) - v(gn))", "let s11 = db(2 * v(rf_in) / v(port) - 1)",
+            "print vg s11", ".endc", ".end"]
+    log = run_ngspice("\n".join(deck) + "\n", tmp_path)
+    rows = re.findall(r"^\d\t(\S+)\t(\S+)\t(\S+)", log, re.M)
+    assert len(rows) == 3
+    frequency = numpy.array([float(row[0]) for row in rows])
+    measured = numpy.array([float(row[1]) for row in rows])
+    s11_measured = numpy.array([float(row[2]) for row in rows])
+    s11, vgate = kq.response(front, frequency, k_couple=k_couple)
+    assert numpy.all(measured > 1e-3)
+    assert vgate == pytest.approx(measured, rel=0.05)
+    assert 20 * numpy.log10(numpy.abs(s11)) == pytest.approx(s11_measured, abs=1.0)
