@@ -1,0 +1,84 @@
+# bulrush-wake
+
+bulrush-wake is a 2.44 GHz on-off-keyed wake-up receiver for a sky130 wearable patch chip. It listens continuously on about 10.6 uW, slices OOK wake-up bits at 500 kb/s and -38 dBm from a 50 ohm antenna, and hands each decision to the chip's logic, which matches an 8-bit pattern so that the main radio can sleep. A production tester trims the slicing threshold through a test mode.
+
+A passive front end (series match inductor, shunt MIM capacitor and a centre-tapped balun, chosen by the two-port kQ-product method) steps the antenna signal up into a gate-driven subthreshold NMOS envelope detector. An undriven replica of the detector gives the reference, so detector and replica form a differential baseband pair. Two open-loop stages with res_high_po loads amplify it, a 31-unit thermometer DAC shifts the slicing threshold at the stage-1 outputs, and a StrongARM latch clocked at 2 MHz slices it. A weak-inversion beta multiplier with start-up feeds every block.
+
+```
+ rf_in ─ bw_match ─ bw_balun ═╤═ bw_detector ══ bw_amp1 ══╤══ bw_amp2 ══ bw_latch ─ dout
+ (50 ohm)  Lm, Cm    L1:L2, Cc │  detector and    stage 1   │   stage 2     StrongARM,
+                               │  replica pairs             │               SR latch
+                         vb ───┘                 bw_dac ────┘  therm[30:0], half
+                               bw_bias: beta multiplier, start-up, tail references, flat DAC reference
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads, front end as lumped inductors of Q 10), at tt, 1.8 V and 27 C unless stated. The run is `signoff sim signoff/bulrush.toml BENCH --corner tt` on this tree, and the whole set at every corner is made by `make check`. Nothing is drawn or extracted yet, and the model is not built.
+
+| Row | Limit | Figure at tt | Bench | Source |
+|---|---|---|---|---|
+| slice_tt, slice: bit errors, 0 1011 0 at -38 dBm | 0 | 0 | slice | schematic |
+| margin_one: smallest decided '1' over the threshold | at least 3.1 sigma | 8.40 sigma (1119 uV) | slice | schematic, noise from .noise |
+| margin_zero: smallest decided '0' under the threshold | at least 3.1 sigma | 4.53 sigma (603 uV) | slice | schematic, noise from .noise |
+| residual_offset: after a 27 C trim, at 0 and 70 C, 16 samples | at most 250 uV | see the CI run | trim | schematic |
+| dac_lsb: largest step, referred to the detector output | at most 200 uV | 172.0 uV | dac | schematic |
+| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.83 dB (k_couple -0.05) | s11 | schematic |
+| bias_startup: 90% of the live bias current after a 1 us ramp | at most 20 us | 4.24 us | startup | schematic |
+| power: listening, clock running | at most 16 uW | 10.56 uW | power | schematic |
+
+The slice bench found the null at code 0 and sliced at code 3. The gain from the detector output to the latch input is 53.5, and the .noise estimate of the noise at the detector output is 133 uV rms (1 kHz to 1 GHz, the latch left out, since ngspice has no periodic noise analysis). The kQ tool gives 40.8 mV peak differential at the gates at nominal and 37.3 mV in its worst case, with S11 of -11.2 dB at nominal (`python3 -m bulrush.kq choose`, schematic detector load).
+
+Rows not met and parts not built are listed in signoff/pending, which CI prints.
+
+## Tools
+
+The project needs these on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. |
+| ngspice 45 | every bench |
+| sky130A under `$PDK_ROOT` | device models (libs.tech/combined) |
+| Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib | kQ tool, gm/ID tables, measurements, tests |
+
+## Use
+
+On a fresh machine, from the project's root:
+
+| Job | Command |
+|---|---|
+| sign-off of the receiver | `python3 -m pip install -r requirements.txt && make signoff` |
+| the tests | `python3 -m pip install -r requirements.txt && make test` |
+
+`make check` runs both, and is the test command that CI runs (`bash .ci/run`, which installs the Python packages in a virtual environment of its own first). `make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing.
+
+`make all` builds what the circuits and benches are made from: the gm/ID tables (`build/gmid/`, from ngspice sweeps of nfet_01v8 and pfet_01v8 at tt and 27 C), the front-end values (`circuits/frontend_values.spice`, written by the kQ tool from an ngspice .ac run of the detector's gate load) and the sample clock (`benches/clock.sp`, written by `bulrush.clockwave`). The last two are committed, and CI fails if they differ from what their generators make.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block, bw_rx.sp at the top |
+| benches/ | ngspice decks, one a bench |
+| bulrush/ | the kQ tool, the gm/ID tables and the measurements that the benches' post scripts run |
+| signoff/ | bulrush.toml, the locked limits and the pending list |
+| tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the design review and the design notes |
+
+## CPU time
+
+User time of one run on one core of this machine, signoff included.
+
+| Bench | Runs in CI | CPU time a run |
+|---|---|---|
+| slice | 3 corners | 7 min 27 s (tt) |
+| trim | 3 corners, 2 temperatures, 16 samples | 12 s |
+| dac | 3 corners | 11 s |
+| s11 | 3 corners, 3 couplings | 3 s for the three couplings |
+| startup | 3 corners, and 3 more for the planted fault | 9 s |
+| power | tt | 7 s |
+
+## Kit
+
+The sky130A process kit is used as installed under `$PDK_ROOT`. The kit's mismatch models are switched on by the rows' fixed-seed samples.
