@@ -1,6 +1,6 @@
 # bulrush-wake
 
-bulrush-wake is a 2.44 GHz on-off-keyed wake-up receiver for a sky130 wearable patch chip. It listens continuously on about 10.6 uW, slices OOK wake-up bits at 500 kb/s and -38 dBm from a 50 ohm antenna, and hands each decision to the chip's logic, which matches an 8-bit pattern so that the main radio can sleep. A production tester trims the slicing threshold through a test mode.
+bulrush-wake is a 2.44 GHz on-off-keyed wake-up receiver for a sky130 wearable patch chip. It listens continuously on about 7.1 uW, slices OOK wake-up bits at 500 kb/s and -38 dBm from a 50 ohm antenna, and hands each decision to the chip's logic, which matches an 8-bit pattern so that the main radio can sleep. A production tester trims the slicing threshold through a test mode.
 
 A passive front end (series match inductor, shunt MIM capacitor and a centre-tapped balun, chosen by the two-port kQ-product method) steps the antenna signal up into a gate-driven subthreshold NMOS envelope detector. An undriven replica of the detector gives the reference, so detector and replica form a differential baseband pair. Two open-loop stages with res_high_po loads amplify it, a 31-unit thermometer DAC shifts the slicing threshold at the stage-1 outputs, and a StrongARM latch clocked at 2 MHz slices it. A weak-inversion beta multiplier with start-up feeds every block.
 
@@ -14,22 +14,23 @@ A passive front end (series match inductor, shunt MIM capacitor and a centre-tap
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, front end as lumped inductors of Q 10), at tt, 1.8 V and 27 C unless stated. The run is `signoff sim signoff/bulrush.toml BENCH --corner tt` on this tree, and the whole set at every corner is made by `make check`. Nothing is drawn or extracted yet, and the model is not built.
+Every figure below is from the schematic: transistors with junction areas and estimated wire loads, and the front end as lumped inductors of Q 10. Nothing is drawn or extracted yet, and the model is not built. The figures come from `make check` (`signoff run signoff/bulrush.toml`) on this tree, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). Where a row has conditions or samples, the worst is given.
 
-| Row | Limit | Figure at tt | Bench | Source |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| slice_tt, slice: bit errors, 0 1011 0 at -38 dBm | 0 | 0 | slice | schematic |
-| margin_one: smallest decided '1' over the threshold | at least 3.1 sigma | 8.40 sigma (1119 uV) | slice | schematic, noise from .noise |
-| margin_zero: smallest decided '0' under the threshold | at least 3.1 sigma | 4.53 sigma (603 uV) | slice | schematic, noise from .noise |
-| residual_offset: after a 27 C trim, at 0 and 70 C, 16 samples | at most 250 uV | see the CI run | trim | schematic |
-| dac_lsb: largest step, referred to the detector output | at most 200 uV | 172.0 uV | dac | schematic |
-| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.83 dB (k_couple -0.05) | s11 | schematic |
-| bias_startup: 90% of the live bias current after a 1 us ramp | at most 20 us | 4.24 us | startup | schematic |
-| power: listening, clock running | at most 16 uW | 10.56 uW | power | schematic |
+| slice_tt, slice: bit errors, 0 1011 0 at 500 kb/s and -38 dBm | 0 | 0 | 0 | 0 |
+| margin_one: smallest decided '1' over the threshold | at least 3.1 sigma | 8.40 | 9.91 | 6.42 |
+| margin_zero: smallest decided '0' under the threshold | at least 3.1 sigma | 4.53 | 4.72 | 4.23 |
+| residual_offset: 27 C trim, at 0 and 70 C, 16 samples | at most 250 uV | 90.1 | 110.4 | 99.5 |
+| offset_untrimmed (printed) | none | 1537 | 1542 | 1532 |
+| dac_lsb: largest step, referred to the detector output | at most 200 uV | 172.0 | 167.1 | 176.7 |
+| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.83 | -10.21 | -9.37 |
+| bias_startup: 90% of the live bias current after a 1 us ramp | at most 20 us | 4.24 | 5.66 | 3.18 |
+| power: listening, clock running | at most 16 uW | 7.08 | | |
 
-The slice bench found the null at code 0 and sliced at code 3. The gain from the detector output to the latch input is 53.5, and the .noise estimate of the noise at the detector output is 133 uV rms (1 kHz to 1 GHz, the latch left out, since ngspice has no periodic noise analysis). The kQ tool gives 40.8 mV peak differential at the gates at nominal and 37.3 mV in its worst case, with S11 of -11.2 dB at nominal (`python3 -m bulrush.kq choose`, schematic detector load).
+Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there. The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. At tt the slice bench found the null at code 0 and sliced at code 3, the gain from the detector output to the latch input is 53.5, and the noise estimate is 133 uV rms over 1 kHz to 1 GHz (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The kQ tool gives 40.8 mV peak differential at the gates at nominal and 37.3 mV in its worst case, with S11 of -11.2 dB at nominal (`python3 -m bulrush.kq choose`, detector load from the schematic).
 
-Rows not met and parts not built are listed in signoff/pending, which CI prints.
+Rows not met and parts not built are listed in signoff/pending, which CI prints. The whole run ends SIGNOFF OPEN, with the model and logic rows open.
 
 ## Tools
 
@@ -68,11 +69,11 @@ On a fresh machine, from the project's root:
 
 ## CPU time
 
-User time of one run on one core of this machine, signoff included.
+User time of one run on one core of this machine, signoff included. The whole of `make check` took 45 min of CPU and 9 min 36 s on 8 cores.
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
-| slice | 3 corners | 7 min 27 s (tt) |
+| slice | 3 corners | 7 min 27 s at tt |
 | trim | 3 corners, 2 temperatures, 16 samples | 12 s |
 | dac | 3 corners | 11 s |
 | s11 | 3 corners, 3 couplings | 3 s for the three couplings |
