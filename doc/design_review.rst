@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed by reviewers who had only the
-requirements and the plan. They worked concrete cases through it by hand and
-reported the faults that they could show. A second reading of the plan added
-R1 to R3. Each fault below is tied to the test or run that covers it, or to
+The plan was reviewed before any circuit existed, against the requirements
+alone. Concrete cases were worked through it by hand calculation, and only
+faults that a case could show were kept. A second reading of the plan added R1
+to R3. The figures in the failing cases come from those calculations, not from
+simulation. Each fault below is tied to the test or run that covers it, or to
 the release that will.
 
 .. list-table::
