@@ -41,7 +41,7 @@ Detector, amplifiers and DAC
 ----------------------------
 
 Detector pole
-   The first detector pole was 0.8 to 1.3 MHz, because the pair's
+   The first detector pole was 0.8 to 1.3 MHz (amplifier bench), because the pair's
    weak-inversion source capacitance (about 0.27 pF a device) and the stage-1
    gates (about 0.6 pF) sat on the hold node. Current was moved from the vb
    branch into the tails and the hold capacitor cut to 25 um^2. With the
@@ -54,7 +54,7 @@ Stage-1 pole
 
 vb diode at ss
    A single W 0.42 um, L 20 um diode in the vb stack failed its operating
-   point at ss (singular matrix). Two W 0.5 um, L 20 um devices in series
+   point at ss_cold (amplifier bench, singular matrix). Two W 0.5 um, L 20 um devices in series
    replace it.
 
 DAC step
@@ -65,18 +65,18 @@ Latch and bias
 --------------
 
 Bias resistor
-   The bias came out 4.5% low with the kit's combined models, whose resistor
+   The bias came out 4.5% low in the bias bench with the kit's combined models, whose resistor
    parameters differ from the older model files. The resistor unit was
    shortened from 146 um to 139 um.
 
 Flat reference loop
    The loop that makes the DAC's flat reference oscillated at about 100 kHz
-   with 20 to 70 nA swings, because its high-impedance node had no dominant
+   with 20 to 70 nA swings in the bias bench, because its high-impedance node had no dominant
    pole. A 200 fF MIM capacitor on that node and 50 nA in its feed fixed it.
 
 Start-up current
    An always-on weak pull-up for the start-up sense node drew 0.34 uA even at
-   L 32 um. It was replaced by a node held low by a capacitor through the
+   L 32 um in a run of the bias alone. It was replaced by a node held low by a capacitor through the
    supply ramp and lifted by a copy of the core current, so the start-up
    draws no static current. The node only re-triggers on a ramp from 0 V,
    not on a brown-out.
@@ -84,19 +84,20 @@ Start-up current
 Latch memory
    At ff_hot the NAND latch loaded the two StrongARM nodes unequally
    depending on dout, and the clock kick turned that into about 9 mV of
-   offset. A pair of minimum inverters now buffers each StrongARM node.
+   offset (latch bench). A pair of minimum inverters now buffers each StrongARM node.
 
 Benches
 -------
 
 Start-up current watched
    The first start-up bench watched the bias block's own supply current,
-   which includes the injected start-up current, so it read 0.77 us at tt
+   which includes the injected start-up current, so the startup bench read 0.77 us at tt
    while the bias outputs were not yet at their current. The bench now
    watches the supply current of stage 2, whose tail is a copy of a bias
    output and whose inputs sit near vdd whenever stage 1 is off. The figure
-   is 4.2 us at tt (startup bench). Note that the detector and stage 1 take about 29 us after
-   the ramp at tt to reach their own current, which no row holds yet.
+   is 4.2 us at tt (startup bench). Note that the detector and stage 1 take
+   about 29 us after the ramp at tt to reach their own current (a copy of the
+   startup deck run by ngspice alone), which no row holds yet.
 
 Latch decisions in the slice bench
    With default trapezoidal integration, a step of about 1 ns across the
