@@ -75,8 +75,9 @@ Flat reference loop
    pole. A 200 fF MIM capacitor on that node and 50 nA in its feed fixed it.
 
 Start-up current
-   An always-on weak pull-up for the start-up sense node drew 0.34 uA even at
-   L 32 um in a run of the bias alone. It was replaced by a node held low by a capacitor through the
+   An always-on weak pull-up for the start-up sense node would draw a large
+   share of the 1.2 uA bias budget even at L 32 um, because its gate sees the
+   whole supply. It was replaced by a node held low by a capacitor through the
    supply ramp and lifted by a copy of the core current, so the start-up
    draws no static current. The node only re-triggers on a ramp from 0 V,
    not on a brown-out.
