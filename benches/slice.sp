@@ -4,6 +4,7 @@ bulrush-wake slice bench: 0 1011 0 at 500 kb/s, -38 dBm
 .include clock.sp
 
 .param rf_dbm=-38
+.param k_couple=0
 .param rf_open={2*sqrt(2*50*1e-3*pwr(10, rf_dbm/10))}
 
 vdd vdd 0 {vdd}
@@ -12,6 +13,11 @@ vdd vdd 0 {vdd}
 venv envelope 0 pwl(0 0 2u 0 2.01u 1 4u 1 4.01u 0 6u 0 6.01u 1 10u 1 10.01u 0)
 brf rf_open 0 v = {rf_open} * v(envelope) * sin(2 * pi * 2.44e9 * time)
 rrf rf_open rf_in 50
+
+* coupling of the match inductor to both balun windings
+kmatch1 l.xrx.xmatch.lm l.xrx.xbalun.l1 {k_couple}
+kmatch2 l.xrx.xmatch.lm l.xrx.xbalun.l2a {k_couple}
+kmatch3 l.xrx.xmatch.lm l.xrx.xbalun.l2b {k_couple}
 
 * sample clock through a kit inverter
 xclock clk vdd 0 sample_clock

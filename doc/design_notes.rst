@@ -115,3 +115,11 @@ Noise plot
    The slice bench first read the integrated noise from the plot named
    noise2, which at that point in the run held the spectral density. It now
    reads onoise_total from the current plot right after the analysis.
+
+Worst coupling of the margins
+   The .ac gate voltage is lowest at a coupling of -0.05 at every corner
+   (frontend bench), but the slice bench at tt gave a larger '1' margin there
+   (8.51 sigma) than at zero coupling (8.40 sigma), because the coupling moves
+   the gate voltage by about 1.5%, less than the transient's own error on the
+   carrier amplitude. The margin rows therefore run at all three couplings
+   rather than at the one that the .ac run names.

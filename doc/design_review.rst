@@ -121,5 +121,4 @@ the release that will.
        margin_one and margin_zero hold both bit values to a minimum in
        sigma of the .noise estimate.
      - Rows margin_one and margin_zero of the project's configuration at
-       every corner, at zero coupling. The worst coupling case is listed as
-       pending until the model carries it.
+       every corner and at each coupling of -0.05, 0 and 0.05.

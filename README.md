@@ -19,8 +19,8 @@ Every figure below is from the schematic: transistors with junction areas and es
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | slice_tt, slice: bit errors, 0 1011 0 at 500 kb/s and -38 dBm | 0 | 0 | 0 | 0 |
-| margin_one: smallest decided '1' over the threshold | at least 3.1 sigma | 8.40 | 9.91 | 6.42 |
-| margin_zero: smallest decided '0' under the threshold | at least 3.1 sigma | 4.53 | 4.72 | 4.23 |
+| margin_one: smallest decided '1' over the threshold, k_couple -0.05, 0, 0.05 | at least 3.1 sigma | 8.40 | 9.91 | 6.42 |
+| margin_zero: smallest decided '0' under the threshold, k_couple -0.05, 0, 0.05 | at least 3.1 sigma | 4.53 | 4.72 | 4.23 |
 | residual_offset: 27 C trim, at 0 and 70 C, 16 samples | at most 250 uV | 90.1 | 110.4 | 99.5 |
 | offset_untrimmed (printed) | none | 1537 | 1542 | 1532 |
 | dac_lsb: largest step, referred to the detector output | at most 200 uV | 172.0 | 167.1 | 176.7 |
@@ -73,7 +73,7 @@ User time of one run on one core of this machine, signoff included. The whole of
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
-| slice | 3 corners | 7 min 27 s at tt |
+| slice | 3 corners, and 3 couplings for the margin rows | 7 min 27 s at tt |
 | trim | 3 corners, 2 temperatures, 16 samples | 12 s |
 | dac | 3 corners | 11 s |
 | s11 | 3 corners, 3 couplings | 3 s for the three couplings |
