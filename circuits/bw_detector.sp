@@ -28,14 +28,14 @@ xm9 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.
 xm10 vb pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * vb stack
-* a quarter of a pair device at a quarter of its current, matching the pair vgs
+* a quarter of a pair device at about a fifth of its current, so its vgs tracks the pair's
 xm11 vb vb common vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * narrow and 40 um long in two pieces, so its vgs at 45 nA puts both outputs near 0.7 V and tracks the stage-1 vt
 xm12 common common stack vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm13 stack common vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * hold capacitors
-* about 60 fF, well under the stage-1 gate load, because the pair's own source capacitance already holds the carrier ripple
+* about 60 fF, well under the stage-1 gate load, which with the pair's source capacitance already holds the carrier ripple
 xc1 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xc2 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 

@@ -96,9 +96,11 @@ Start-up current watched
    while the bias outputs were not yet at their current. The bench now
    watches the supply current of stage 2, whose tail is a copy of a bias
    output and whose inputs sit near vdd whenever stage 1 is off. The figure
-   is 4.2 us at tt (startup bench). Note that the detector and stage 1 take
-   about 29 us after the ramp at tt to reach their own current (a copy of the
-   startup deck run by ngspice alone), which no row holds yet.
+   is 4.2 us at tt (startup bench). Note that the DAC reference line takes
+   about 20 us and the detector's tail line about 30 us after the ramp at tt
+   to charge (a copy of the startup deck run by ngspice alone), because about
+   9 pF of long tail and diode gates hang on 100 nA. No row holds this yet,
+   and it stands in the pending list.
 
 Latch decisions in the slice bench
    With default trapezoidal integration, a step of about 1 ns across the
@@ -118,8 +120,8 @@ Noise plot
 
 Worst coupling of the margins
    The .ac gate voltage is lowest at a coupling of -0.05 at every corner
-   (frontend bench), but the slice bench at tt gave a larger '1' margin there
-   (8.51 sigma) than at zero coupling (8.40 sigma), because the coupling moves
-   the gate voltage by about 1.5%, less than the transient's own error on the
-   carrier amplitude. The margin rows therefore run at all three couplings
-   rather than at the one that the .ac run names.
+   (frontend bench), but in the slice bench the '1' margin is largest there
+   and smallest at +0.05 (8.51 and 8.07 sigma at tt, from the whole run). The
+   coupling moves the gate voltage by about 1.5%, less than the transient's
+   own error on the carrier amplitude, so the margin rows run at all three
+   couplings rather than at the one that the .ac run names.

@@ -19,7 +19,7 @@ Every figure below is from the schematic: transistors with junction areas and es
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | slice_tt, slice: bit errors, 0 1011 0 at 500 kb/s and -38 dBm | 0 | 0 | 0 | 0 |
-| margin_one: smallest decided '1' over the threshold, k_couple -0.05, 0, 0.05 | at least 3.1 sigma | 8.40 | 9.91 | 6.42 |
+| margin_one: smallest decided '1' over the threshold, k_couple -0.05, 0, 0.05 | at least 3.1 sigma | 8.07 | 9.57 | 6.14 |
 | margin_zero: smallest decided '0' under the threshold, k_couple -0.05, 0, 0.05 | at least 3.1 sigma | 4.53 | 4.72 | 4.23 |
 | residual_offset: 27 C trim, at 0 and 70 C, 16 samples | at most 250 uV | 90.1 | 110.4 | 99.5 |
 | offset_untrimmed (printed) | none | 1537 | 1542 | 1532 |
@@ -69,11 +69,11 @@ On a fresh machine, from the project's root:
 
 ## CPU time
 
-User time of one run on one core of this machine, signoff included. The whole of `make check` took 45 min of CPU and 9 min 36 s on 8 cores.
+User time of one run on one core of this machine, signoff included. The whole of `make check` took 114 min of CPU and 19 min 27 s on 8 cores, most of it in the twelve slice runs.
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
-| slice | 3 corners, and 3 couplings for the margin rows | 7 min 27 s at tt |
+| slice | 3 corners, and 3 couplings at each for the margin rows | 7 min 27 s at tt |
 | trim | 3 corners, 2 temperatures, 16 samples | 12 s |
 | dac | 3 corners | 11 s |
 | s11 | 3 corners, 3 couplings | 3 s for the three couplings |
