@@ -20,6 +20,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
+import skrf
 from scipy import optimize
 
 from .kit import KitError, model_lines, run_ngspice
@@ -228,6 +229,13 @@ def kq_product(z):
 def max_efficiency(kq):
     kq = numpy.asarray(kq, float)
     return kq ** 2 / (1 + numpy.sqrt(1 + kq ** 2)) ** 2
+
+
+def two_port(transformer, frequency):
+    """The transformer as a scikit-rf network in 50 ohm, for its S-parameters and maximum available gain."""
+    frequency = numpy.atleast_1d(numpy.asarray(frequency, float))
+    return skrf.Network.from_z(transformer_z(transformer, frequency), frequency=skrf.Frequency.from_f(frequency, unit="hz"),
+                               z0=SOURCE_OHM)
 
 
 def peak_frequency(transformer):
@@ -583,6 +591,9 @@ def main(argv=None):
                   f"Cc {transformer.cc * 1e15:.4g} fF")
             print(f"at {CENTRE / 1e9:g} GHz: Z11 {z[0, 0]:.4g} ohm  Z21 {z[1, 0]:.4g} ohm  ESR {float(esr(z)):.4g} ohm")
             print(f"kQ {kq:.4g}  eta_max {float(max_efficiency(kq)):.4f}  f_peak {peak_frequency(transformer) / 1e9:.4g} GHz")
+            network = two_port(transformer, CENTRE)
+            print(f"in 50 ohm: S11 {20 * math.log10(abs(network.s[0, 0, 0])):.2f} dB  S21 {20 * math.log10(abs(network.s[0, 1, 0])):.2f} dB  "
+                  f"maximum available gain {float(network.max_gain[0]):.4f}")
             return 0
         if args.verb == "gate":
             print(f"gate load at tt: {gate_load().describe()}")

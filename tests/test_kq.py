@@ -45,6 +45,16 @@ def test_max_efficiency_of_known_kq():
     assert kq.max_efficiency(0.0) == 0.0
 
 
+@pytest.mark.parametrize("k, n, cc", [(0.7, 2.0, 50e-15), (-0.5, 3.0, 80e-15), (0.3, 1.0, 0.0)])
+def test_max_efficiency_is_the_maximum_available_gain(k, n, cc):
+    # for a passive reciprocal two-port the kQ bound equals the gain of a conjugate match on both sides
+    transformer = kq.Transformer(l1=2e-9, n=n, k=k, cc=cc)
+    z = kq.transformer_z(transformer, kq.CENTRE)
+    gain = kq.two_port(transformer, kq.CENTRE).max_gain[0]
+    assert gain == pytest.approx(float(kq.max_efficiency(kq.kq_product(z))[0]), rel=1e-6)
+    assert 0 < gain < 1
+
+
 # theory with cc
 
 def test_matrix_agrees_with_corrected_letter_equations():
