@@ -69,7 +69,7 @@ On a fresh machine, from the project's root:
 
 ## CPU time
 
-User time of one run on one core of this machine, signoff included. The whole of `make check` took 114 min of CPU and 19 min 27 s on 8 cores, most of it in the twelve slice runs.
+User time of one run on one core of this machine, signoff included. The whole of `make check` took 74 min of CPU and 13 min 31 s on 8 cores in its last run, most of it in the slice runs.
 
 | Bench | Runs in CI | CPU time a run |
 |---|---|---|
