@@ -8,7 +8,7 @@ xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * loads
-* 1800 squares for a gain near 7, 240 um^2 each for 0.08 mV sigma at the input
+* 1800 squares for a gain near 7, 220 um^2 each for 0.08 mV sigma at the input
 xr1 vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=630
 xr2 vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=630
 
