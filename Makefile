@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/bulrush.toml
 CORNER ?= tt
 
-.PHONY: all tables frontend clock test signoff check bench clean
+.PHONY: all tables frontend clock test signoff check bench clean layout
 
 all: tables frontend clock
 
@@ -28,3 +28,6 @@ bench: all
 
 clean:
 	rm -rf build
+
+layout:
+	$(PYTHON) -m layout.draw --out build/layout

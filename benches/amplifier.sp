@@ -11,7 +11,7 @@ vmeter1 vdd vdd_amp1 0
 vmeter2 vdd vdd_amp2 0
 xamp1 detp detn amp1p amp1n ib_amp1 vdd_amp1 0 bw_amp1
 xamp2 amp1p amp1n amp2p amp2n ib_amp2 vdd_amp2 0 bw_amp2
-xbias ib_det ib_amp1 ib_amp2 ib_dac vdd 0 bw_bias
+xbias ib_det ib_amp1 ib_amp2 ib_dac vb vdd 0 bw_bias
 
 * dac at code 0 with half low
 vcode code 0 0

@@ -11,7 +11,7 @@ vss_amp1 vss_amp1 0 0
 vss_amp2 vss_amp2 0 0
 vss_dac vss_dac 0 0
 
-xbias ib_det ib_amp1 ib_amp2 ib_dac vdd_bias 0 bw_bias
+xbias ib_det ib_amp1 ib_amp2 ib_dac vb vdd_bias 0 bw_bias
 cw_ib_det ib_det 0 20f $ 200 um to the detector
 cw_ib_amp1 ib_amp1 0 15f $ 150 um
 cw_ib_amp2 ib_amp2 0 25f $ 250 um

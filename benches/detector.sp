@@ -20,7 +20,7 @@ xdut gp gn vb outp outn ib_det vdd_det 0 bw_detector
 * stage 1 as the load, stage 2 after it, all fed by the bias
 xamp1 outp outn amp1p amp1n ib_amp1 vdd 0 bw_amp1
 xamp2 amp1p amp1n amp2p amp2n ib_amp2 vdd 0 bw_amp2
-xbias ib_det ib_amp1 ib_amp2 ib_dac vdd 0 bw_bias
+xbias ib_det ib_amp1 ib_amp2 ib_dac vb vdd 0 bw_bias
 
 * dac reference diode in place of the array
 xdacdiode ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=44 l=8 ad=12.76 as=12.76 pd=88.58 ps=88.58

@@ -24,7 +24,7 @@ xdac 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + amp1p amp1n ib_dac vdd 0 bw_dac
 xamp2 amp1p amp1n amp2p amp2n ib_amp2 vdd 0 bw_amp2
 xlatch amp2p amp2n 0 dout vdd 0 bw_latch
-xbias ib_det ib_amp1 ib_amp2 ib_dac vdd 0 bw_bias
+xbias ib_det ib_amp1 ib_amp2 ib_dac vb vdd 0 bw_bias
 cdout dout 0 5f
 
 .control

@@ -5,13 +5,17 @@ bulrush-wake slice bench: 0 1011 0 at 500 kb/s, -38 dBm
 
 .param rf_dbm=-38
 .param k_couple=0
-.param rf_open={2*sqrt(2*50*1e-3*pwr(10, rf_dbm/10))}
+.param bit_delay=0
+.param forced_offset=0
 
 vdd vdd 0 {vdd}
 
 * rf source, 50 ohm, 10 ns keying edges
-venv envelope 0 pwl(0 0 2u 0 2.01u 1 4u 1 4.01u 0 6u 0 6.01u 1 10u 1 10.01u 0)
-brf rf_open 0 v = {rf_open} * v(envelope) * sin(2 * pi * 2.44e9 * time)
+venv envelope 0 pwl(0 0 {2u+bit_delay} 0 {2.01u+bit_delay} 1 {4u+bit_delay} 1 {4.01u+bit_delay} 0
++ {6u+bit_delay} 0 {6.01u+bit_delay} 1 {10u+bit_delay} 1 {10.01u+bit_delay} 0)
+* open-circuit amplitude twice the matched peak, 2*sqrt(2*50 ohm*P)
+vlevel level_dbm 0 {rf_dbm}
+brf rf_open 0 v = 2 * sqrt(0.1 * pwr(10, v(level_dbm) / 10)) * v(envelope) * sin(2 * pi * 2.44e9 * time)
 rrf rf_open rf_in 50
 
 * coupling of the match inductor to both balun windings
@@ -40,9 +44,14 @@ cdout dout 0 5f
 iprobep 0 xrx.detp dc 0 ac 0.5
 iproben 0 xrx.detn dc 0 ac 0.5 180
 
-* corner temperature, read back for the transient
+* forced offset, a dc current into the detector output that the bench sizes to forced_offset at 27 C
+iforce 0 xrx.detp dc 0
+
+* corner temperature and bit delay, read back for the control section and the measurement
 btemp temperature 0 v = temper
 rtemp temperature 0 1meg
+vdelay delay 0 {bit_delay}
+voffset offset_target 0 {forced_offset}
 
 .control
 set wr_singlescale
@@ -50,14 +59,37 @@ set wr_vecnames
 op
 let run_temp = v(temperature)
 set corner_temp = $&run_temp
+let bit_delay_us = v(delay) * 1e6
+print bit_delay_us
+
+* forced offset at 27 C, from the detector's response to a 10 nA test current, refined once
+option temp=27
+let target = v(offset_target)
+let forced_current = 0
+if abs(target) > 0
+  op
+  let base = v(xrx.detp) - v(xrx.detn)
+  alter iforce dc=10n
+  op
+  let forced_current = 10n * target / (v(xrx.detp) - v(xrx.detn) - base)
+  set current_run = $&forced_current
+  alter iforce dc=$current_run
+  op
+  let forced_current = forced_current * target / (v(xrx.detp) - v(xrx.detn) - base)
+  set current_run = $&forced_current
+  alter iforce dc=$current_run
+  op
+  let forced_offset_uv = (v(xrx.detp) - v(xrx.detn) - base) * 1e6
+  print forced_offset_uv
+end
 
 * null by a static sweep at 27 C, half step on
-option temp=27
 dc vcode -16 15 1
 let vdiff = v(xrx.amp2p) - v(xrx.amp2n)
 wrdata null.txt vdiff
 meas dc null_meas when vdiff=0
-let slice_code = floor(null_meas + 0.5) + 3
+* the trim search ends on the largest code whose half-lowered threshold lies below the offset
+let slice_code = floor(null_meas) + 3
 if slice_code > 15
   let slice_code = 15
 end

@@ -57,7 +57,7 @@ let trim_code = best - 16
 print trim_code
 set code_run = $&trim_code
 
-* offsets at the corner temperature, trimmed and at code 0
+* offsets at the corner temperature, trimmed and at code -2, where the threshold is zero
 * two operating points in place of a second sweep, because each code flip costs a gmin-stepping solve
 option temp=$tcorner
 alter vcode dc=$code_run
@@ -71,7 +71,7 @@ ac lin 1 1k 1k
 let gain_ac = real((v(xrx.amp2p) - v(xrx.amp2n)) / (v(xrx.detp) - v(xrx.detn)))
 print gain_ac
 
-alter vcode dc=0
+alter vcode dc=-2
 op
 let vdiff_zero = v(xrx.amp2p) - v(xrx.amp2n)
 let temp_zero = v(temperature)

@@ -23,7 +23,7 @@ import numpy
 import skrf
 from scipy import optimize
 
-from .kit import KitError, model_lines, run_ngspice
+from .kit import KitError, kit_root, model_lines, run_ngspice
 
 CENTRE = 2.44e9
 BAND = (2.40e9, 2.48e9)
@@ -33,7 +33,8 @@ SOURCE_OHM = 50.0
 AVAILABLE_DBM = -38.0
 MIM_DENSITY = 2e-15
 MIM_GROW_UM = 0.15
-MIM_TOLERANCE = 0.10
+# the smallest square the front end may draw; the kit's edge growth moves a smaller MIM capacitor more
+MIM_SPREAD_SIDE_UM = 5.0
 GATE_TOLERANCE = 0.10
 COUPLINGS = (-0.05, 0.0, 0.05)
 HALF_COUPLING = 0.95
@@ -327,9 +328,32 @@ def response(front, frequency, mim=1.0, gate=1.0, k_couple=0.0):
     return s11, vgate
 
 
+def mim_corner(name, side=MIM_SPREAD_SIDE_UM, kit="sky130A"):
+    """A square cap_mim_m3_1 at the kit's low or high capacitor corner, as a factor on its nominal value.
+
+    The corner moves both the area density and the edge growth, read from the kit's own corner parameters.
+    """
+    if name not in ("low", "high"):
+        raise FrontEndError(f"no capacitor corner named {name}")
+    try:
+        path = kit_root(kit) / "continuous" / f"parameters_cap_{name}.spice"
+    except KitError as error:
+        raise FrontEndError(str(error)) from None
+    if not path.is_file():
+        raise FrontEndError(f"{path} is missing, so the MIM corner cannot be read")
+    values = {}
+    for parameter in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        found = re.search(rf"^\.param {parameter} = \{{([-+0-9.e]+)\+corner_factor\*([-+0-9.e]+)\}}", path.read_text(), re.M)
+        if not found:
+            raise FrontEndError(f"{path} has no readable {parameter}")
+        values[parameter] = float(found[1]) + float(found[2])
+    density, grow = values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
+    return density * (side + grow) ** 2 / (MIM_DENSITY * (side + MIM_GROW_UM) ** 2)
+
+
 def worst_cases():
     """Every corner of the MIM and gate capacitance and of the match coupling, nominal first."""
-    steps = (1.0, 1 - MIM_TOLERANCE, 1 + MIM_TOLERANCE)
+    steps = (1.0, mim_corner("low"), mim_corner("high"))
     gates = (1.0, 1 - GATE_TOLERANCE, 1 + GATE_TOLERANCE)
     couplings = (0.0,) + tuple(value for value in COUPLINGS if value != 0.0)
     return [dict(mim=m, gate=g, k_couple=c) for m, g, c in itertools.product(steps, gates, couplings)]
@@ -378,13 +402,12 @@ def choose(gate, margin_db=0.5, seed=1):
     """L1, k, n, Cc, Lm and Cm with f_peak at the band centre and the largest worst-case gate voltage.
 
     Cc follows from f_peak, so the search runs over L1, n, |k|, Lm and Cm for each sign of k.
-    The S11 limits are held with margin_db to spare, because the kit's MIM corners move
-    the capacitors slightly more than the tolerance searched here.
+    The S11 limits are held with margin_db to spare, for the gate load's own spread over the corners.
     """
     if not isinstance(gate, GateLoad):
         raise FrontEndError("the gate load must be a GateLoad")
     bounds = [(math.log(0.3e-9), math.log(10e-9)), (1.0, 5.0), (0.3, 0.85),
-              (math.log(1e-9), math.log(30e-9)), (math.log(20e-15), math.log(5e-12))]
+              (math.log(1e-9), math.log(30e-9)), (math.log(MIM_DENSITY * (MIM_SPREAD_SIDE_UM + MIM_GROW_UM) ** 2), math.log(5e-12))]
 
     def cost(x, sign):
         try:
@@ -502,7 +525,7 @@ def gate_load(process="tt", temp=27, vdd=1.8, detector=None, bias=None, folder=N
     deck = [f"detector gate load at {process}", *model_lines(process), f".temp {temp}",
             f".include {detector}", f".include {bias}",
             f"vdd vdd 0 {vdd}",
-            "xbias ib_det ib_amp1 ib_amp2 ib_dac vdd 0 bw_bias",
+            "xbias ib_det ib_amp1 ib_amp2 ib_dac vb vdd 0 bw_bias",
             "xdut gp gn vb outp outn ib_det vdd 0 bw_detector",
             "rload1 ib_amp1 0 1meg", "rload2 ib_amp2 0 1meg", "rload3 ib_dac 0 1meg",
             "cvb vb 0 1n",

@@ -1,6 +1,6 @@
 * bulrush-wake reference currents
 
-.subckt bw_bias ib_det ib_amp1 ib_amp2 ib_dac vdd vss
+.subckt bw_bias ib_det ib_amp1 ib_amp2 ib_dac ib_vb vdd vss
 
 * beta multiplier core
 xm3 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 16, 1.0 mV sigma for the mirror ratio
@@ -26,16 +26,19 @@ xr5 nr4 vss vss sky130_fd_pr__res_high_po w=0.35 l=139
 xo1 ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xm3, long for output resistance
 xo2 ib_amp1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo3 ib_amp2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xo4 ib_vb pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 50 nA into the detector's vb stack
 
 * flat reference
 * xmb carries vgs(xma)/ra plus the ptat sink xmp, and their temperature slopes cancel
 xpd fd pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 50 nA into xma
 xma fd fg vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low vgs, headroom for xpf at ss
-xmb fp fd fg vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, 1/gm well below ra
-xmp fg ng vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ a third of xm1, sets the ptat share
+xmb fp fd_gate fg vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower, 1/gm well below ra
+xmp fg ng vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=16 ad=1.508 as=1.508 pd=11.4 ps=11.4 $ a third of xm1, sets the ptat share, large because its ratio moves every DAC step of a die
 xcd fd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the vgs loop, it rings without
-xpf fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ short and wide for a low vsg, headroom at ss
-xpo ib_dac fp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one third of xpf
+* loop probe, a zero-volt break where the refloop bench injects to read the loop gain
+vloop fd_gate fd 0
+xpf fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ wide for a low vsg, headroom at ss, and WL 384 um^2 so the 1:3 ratio to xpo holds to 1.5% on a die
+xpo ib_dac fp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one third of xpf
 
 * flat reference resistor, 41 units of the bias resistor
 xra1 fg fr1 vss sky130_fd_pr__res_high_po w=0.35 l=139
@@ -81,14 +84,27 @@ xra40 fr39 fr40 vss sky130_fd_pr__res_high_po w=0.35 l=139
 xra41 fr40 vss vss sky130_fd_pr__res_high_po w=0.35 l=139
 
 * start-up
-* su starts low with the supply, so xs1 injects into ng until the core copy xps lifts su to vdd.
+* su starts low with the supply, so xs1 injects into ng and the line injectors charge the long gate lines and vb
+* until the core copy xps lifts su to vdd
 xs1 ng su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ above 1 uA at ss with su low
-xps su pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xm3, lifts su within 5 us at ss
+xps su pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xm3, so su rises about 6 us after the core conducts
 xmk su vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off-state leak only, holds su low while the core is dead
-xcs su vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ keeps su low through the supply ramp against the gate coupling of xs1
+xcs su vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, holds su low through the ramp and then for the lines' charge
+* line injectors, sized to the gate load of each line, while su is low
+* every line ends in a diode, so a line pushed above its level settles back within a few of its C/gm
+xsd ib_det su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 uA at ss into the tail line, 1900 um^2 of gates
+xsa1 ib_amp1 su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a few 100 nA, 350 um^2 of gates
+xsc ib_dac su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 uA at ss, 81 unit gates on 40 nA
+xsv ib_vb su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4 uA at ss into vb and the 4 pF centre-tap bypass, which the whole chain waits for
+
+* flat reference mirror start
+* st is high while su is low, and pulls the xpf gate line down, which xmb alone would slew at 120 nA
+xsip st su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsin st su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsf fp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads
-cw_pg pg vss 10f $ mirror gate line, about 100 um
+cw_pg pg vss 12f $ mirror gate line, about 120 um
 cw_ng ng vss 5f $ about 50 um
 
 .ends bw_bias

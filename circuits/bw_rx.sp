@@ -17,7 +17,7 @@ xdac therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9
 + therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 half amp1p amp1n ib_dac vdd vss bw_dac
 xamp2 amp1p amp1n amp2p amp2n ib_amp2 vdd vss bw_amp2
 xlatch amp2p amp2n clk dout vdd vss bw_latch
-xbias ib_det ib_amp1 ib_amp2 ib_dac vdd vss bw_bias
+xbias ib_det ib_amp1 ib_amp2 ib_dac vb vdd vss bw_bias
 
 * wire loads between blocks
 cw_ib_det ib_det vss 20f $ 200 um from the bias

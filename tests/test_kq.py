@@ -160,14 +160,36 @@ def test_worst_cases_hold_every_corner_with_nominal_first():
     assert cases[0] == dict(mim=1.0, gate=1.0, k_couple=0.0)
     assert len(cases) == 27
     assert {case["k_couple"] for case in cases} == {-0.05, 0.0, 0.05}
-    assert {case["mim"] for case in cases} == {0.9, 1.0, 1.1}
+    assert {case["mim"] for case in cases} == {kq.mim_corner("low"), 1.0, kq.mim_corner("high")}
+
+
+def test_mim_corners_from_the_kit():
+    # density 2.0 fF/um^2 with 0.15 um of edge growth; the corners move them by -0.22 and +0.23 fF/um^2 and 0.095 um
+    assert kq.mim_corner("low") == pytest.approx(1.78 * 5.055 ** 2 / (2.0 * 5.15 ** 2), rel=1e-4)
+    assert kq.mim_corner("high") == pytest.approx(2.23 * 5.245 ** 2 / (2.0 * 5.15 ** 2), rel=1e-4)
+    assert kq.mim_corner("high", side=40) < kq.mim_corner("high")
+
+
+def test_mim_corner_of_unknown_kit_fails():
+    with pytest.raises(kq.FrontEndError, match="nokit"):
+        kq.mim_corner("low", kit="nokit")
+
+
+def test_garbled_mim_corner_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined"
+    (folder / "continuous").mkdir(parents=True)
+    (folder / "sky130.lib.spice").write_text("")
+    (folder / "continuous" / "parameters_cap_low.spice").write_text(".param sw_cap_mim_ca = {two femtofarads}\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kq.FrontEndError, match="no readable sw_cap_mim_ca"):
+        kq.mim_corner("low")
 
 
 def test_worst_is_picked_in_either_order():
     front = kq.read_values()
     nominal = dict(mim=1.0, gate=1.0, k_couple=0.0)
-    low = dict(mim=0.9, gate=1.1, k_couple=-0.05)
-    high = dict(mim=1.1, gate=0.9, k_couple=0.05)
+    low = dict(mim=kq.mim_corner("low"), gate=1.1, k_couple=-0.05)
+    high = dict(mim=kq.mim_corner("high"), gate=0.9, k_couple=0.05)
     forward = kq.evaluate(front, [nominal, low, high])
     backward = kq.evaluate(front, [nominal, high, low])
     singles = [kq.evaluate(front, [case]) for case in (nominal, low, high)]
@@ -252,7 +274,7 @@ def test_gate_voltage_and_s11_agree_with_ngspice(tmp_path, k_couple):
             f"vport port 0 dc 0 ac {kq.source_emf()}", "rport port rf_in 50",
             "xmatch rf_in line 0 bw_match", "xbalun line gp gn vb 0 bw_balun",
             "xdetector gp gn vb outp outn ib_det vdd 0 bw_detector",
-            "xbias ib_det ib_amp1 ib_amp2 ib_dac vdd 0 bw_bias",
+            "xbias ib_det ib_amp1 ib_amp2 ib_dac vb vdd 0 bw_bias",
             "rload1 ib_amp1 0 1meg", "rload2 ib_amp2 0 1meg", "rload3 ib_dac 0 1meg",
             f"kc1 l.xmatch.lm l.xbalun.l1 {k_couple}",
             f"kc2 l.xmatch.lm l.xbalun.l2a {k_couple}",

@@ -69,6 +69,19 @@ def test_null_code_either_order():
     assert measure.null_code(codes, -0.17e-3 * 49 * (codes + 4.6)) == -5
 
 
+def test_null_code_is_below_the_crossing():
+    codes = numpy.arange(-16, 16)
+    assert measure.null_code(codes, -0.17e-3 * 49 * (codes - 2.7)) == 2
+    assert measure.null_code(codes, -0.17e-3 * 49 * (codes + 1.5)) == -2
+    assert measure.null_code(codes, -0.17e-3 * 49 * (codes - 3.0)) == 3
+
+
+def test_rising_difference_fails():
+    codes = numpy.arange(-16, 16)
+    with pytest.raises(MeasureError, match="monotonic"):
+        measure.null_code(codes, 0.17e-3 * 49 * (codes - 2.3))
+
+
 def test_null_outside_range_fails():
     codes = numpy.arange(-16, 16)
     with pytest.raises(MeasureError, match="outside the code range"):

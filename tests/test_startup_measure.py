@@ -5,81 +5,125 @@ from bulrush.measure import startup
 from bulrush.measure.wrdata import MeasureError
 
 CASES = "tests/cases"
-LIVE = 7.2e-7
-TARGET = 0.9 * LIVE
+LIVE = {"detector_tails": 1.96e-6, "vb_stack": 61.6e-9, "stage1": 1.02e-6, "stage2": 1.04e-6,
+        "dac_reference": 42.3e-9, "dac_units": 33.9e-9}
 
 
 def window(step=0.1e-6, end=60e-6):
     return numpy.arange(0, end + step / 2, step)
 
 
-def write(folder, time, current, live=LIVE):
+def write(folder, time, shapes, live=None, supply=None):
+    """shapes: {name: transient as a fraction of its live current}; names left out rise with the first one."""
+    supply = 1.8 * ramp(numpy.asarray(time), 1e-6) if supply is None else supply
+    live = dict(LIVE, **(live or {}))
+    first = next(iter(shapes.values()))
+    columns = {name: live[name] * numpy.asarray(shapes.get(name, first)) for name in LIVE}
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / startup.OPERATING_POINT).write_text(f" supply bias_current core_gate\n 1.8 {live:.10e} 0.51\n")
-    rows = "".join(f" {t:.10e} {i:.10e}\n" for t, i in zip(time, current))
-    (folder / startup.TRANSIENT).write_text(" time bias_current\n" + rows)
+    (folder / startup.OPERATING_POINT).write_text(" supply " + " ".join(LIVE) + "\n 1.8 " + " ".join(f"{live[name]:.10e}" for name in LIVE) + "\n")
+    rows = "".join(" " + " ".join(f"{value:.10e}" for value in (t, supply[index], *(columns[name][index] for name in LIVE))) + "\n"
+                   for index, t in enumerate(time))
+    (folder / startup.TRANSIENT).write_text(" time supply " + " ".join(LIVE) + "\n" + rows)
     return folder
+
+
+def ramp(time, end):
+    return numpy.clip(time / end, 0, 1)
 
 
 def test_known_ramp(tmp_path):
     # a linear rise to the live current at 8 us crosses 90% at 7.2 us
     time = window()
-    current = LIVE * numpy.clip(time / 8e-6, 0, 1)
-    target, crossing, settled = startup.measure(write(tmp_path, time, current))
-    assert settled
-    assert target == pytest.approx(TARGET)
-    assert crossing == pytest.approx(7.2e-6, rel=1e-3)
+    found = startup.measure(write(tmp_path, time, {"stage2": ramp(time, 8e-6)}))
+    for name, (target, crossing, settled) in found.items():
+        assert settled
+        assert target == pytest.approx(0.9 * LIVE[name])
+        assert crossing == pytest.approx(7.2e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("slow, fast", [("vb_stack", "dac_units"), ("dac_units", "vb_stack")])
+def test_last_current_is_picked_in_either_order(tmp_path, slow, fast):
+    time = window()
+    found = startup.measure(write(tmp_path, time, {fast: ramp(time, 4e-6), slow: ramp(time, 15e-6)}))
+    assert startup.last(found) == slow
+    assert found[slow][1] == pytest.approx(13.5e-6, rel=1e-3)
+    assert found[fast][1] == pytest.approx(3.6e-6, rel=1e-3)
 
 
 def test_falling_overshoot_is_not_a_crossing(tmp_path):
     # injection lifts the current to 3x, then it settles from above, so the one upward crossing counts
     time = window()
-    current = numpy.interp(time, [0, 1e-6, 3e-6, 6e-6, 60e-6], [0, 3 * LIVE, 3 * LIVE, LIVE, LIVE])
-    _, crossing, settled = startup.measure(write(tmp_path, time, current))
-    assert settled
-    assert crossing == pytest.approx(0.3e-6, rel=1e-2)
+    shape = numpy.interp(time, [0, 1e-6, 3e-6, 6e-6, 60e-6], [0, 3, 3, 1, 1])
+    found = startup.measure(write(tmp_path, time, {"detector_tails": shape}))
+    assert found["detector_tails"][2]
+    assert found["detector_tails"][1] == pytest.approx(0.3e-6, rel=1e-2)
 
 
 def test_last_crossing_after_collapse():
-    target, crossing, settled = startup.measure(f"{CASES}/startup_recross")
-    assert settled
-    assert crossing == pytest.approx(8e-6 + 6e-6 * (TARGET - 1e-9) / (LIVE - 1e-9), rel=1e-3)
-    assert crossing > 13e-6
+    found = startup.measure(f"{CASES}/startup_recross")
+    base = 7.2e-7
+    expected = 8e-6 + 6e-6 * (0.9 * base - 1e-9) / (base - 1e-9)
+    assert startup.last(found) == "stage2"
+    assert found["stage2"][1] == pytest.approx(expected + 0.5e-6, rel=1e-3)
+    assert found["vb_stack"][1] == pytest.approx(expected, rel=1e-3)
 
 
-def test_dead_core_fails(tmp_path):
+def test_dead_line_fails_even_when_others_settle(tmp_path):
     time = window()
-    current = numpy.full_like(time, 2e-10)
-    current[0] = 0
-    _, crossing, settled = startup.measure(write(tmp_path, time, current))
-    assert not settled
-    assert crossing == pytest.approx(60e-6)
+    dead = numpy.full_like(time, 0.005)
+    dead[0] = 0
+    found = startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6), "dac_reference": dead}))
+    assert not found["dac_reference"][2]
+    assert found["dac_reference"][1] == pytest.approx(60e-6)
+    assert startup.last(found) == "dac_reference"
 
 
 def test_brief_lift_then_collapse_fails(tmp_path):
     time = window()
-    current = numpy.interp(time, [0, 1e-6, 4e-6, 6e-6, 60e-6], [0, 3 * LIVE, 3 * LIVE, 1e-9, 1e-9])
-    _, crossing, settled = startup.measure(write(tmp_path, time, current))
-    assert not settled
-    assert crossing > 20e-6
+    shape = numpy.interp(time, [0, 1e-6, 4e-6, 6e-6, 60e-6], [0, 3, 3, 0.001, 0.001])
+    found = startup.measure(write(tmp_path, time, {"vb_stack": shape}))
+    assert not found["vb_stack"][2]
 
 
 def test_dead_operating_point_fails(tmp_path):
     time = window()
     with pytest.raises(MeasureError, match="core is dead"):
-        startup.measure(write(tmp_path, time, LIVE * numpy.clip(time / 8e-6, 0, 1), live=3e-10))
+        startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}, live={"vb_stack": 3e-12}))
 
 
 def test_short_window_fails(tmp_path):
     time = window(end=25e-6)
     with pytest.raises(MeasureError, match="window"):
-        startup.measure(write(tmp_path, time, LIVE * numpy.clip(time / 8e-6, 0, 1)))
+        startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}))
 
 
 def test_missing_ramp_fails(tmp_path):
     time = window()
-    with pytest.raises(MeasureError, match="ramp"):
-        startup.measure(write(tmp_path, time, numpy.full_like(time, LIVE)))
+    with pytest.raises(MeasureError, match="ramp is missing"):
+        startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}, supply=numpy.full_like(time, 1.8)))
+
+
+def test_current_lifted_from_the_start_settles_at_once(tmp_path):
+    time = window()
+    found = startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6), "dac_reference": numpy.full_like(time, 5.0)}))
+    assert found["dac_reference"][2]
+    assert found["dac_reference"][1] == 0
+    assert startup.last(found) != "dac_reference"
+
+
+def test_late_window_fails(tmp_path):
+    time = window() + 2e-6
+    with pytest.raises(MeasureError, match="starts at"):
+        startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}))
+
+
+def test_missing_current_fails(tmp_path):
+    time = window()
+    folder = write(tmp_path, time, {"stage1": ramp(time, 8e-6)})
+    table = (folder / startup.TRANSIENT).read_text().replace("dac_units", "dac_unit")
+    (folder / startup.TRANSIENT).write_text(table)
+    with pytest.raises(MeasureError, match="no column dac_units"):
+        startup.measure(folder)
 
 
 def test_garbled_table_fails():
@@ -97,10 +141,12 @@ def test_command_fails_without_data(tmp_path, capsys):
     assert "t_start_us" not in capsys.readouterr().out
 
 
-def test_command_prints_window_for_dead_core(tmp_path, capsys):
+def test_command_prints_window_for_dead_line(tmp_path, capsys):
     time = window()
-    write(tmp_path, time, numpy.where(time > 0, 2e-10, 0.0))
+    dead = numpy.where(time > 0, 0.005, 0.0)
+    write(tmp_path, time, {"stage1": ramp(time, 8e-6), "vb_stack": dead})
     assert startup.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "does not stay above" in out
+    assert "vb_stack does not stay above" in out
+    assert "last to settle: vb_stack" in out
     assert "t_start_us = 60" in out

@@ -24,13 +24,22 @@ def sample_edges(bits=BITS):
 
 
 def null_code(codes, difference):
-    """The code whose latch-input difference lies nearest zero, from a static sweep in either order."""
+    """The code that the trim search ends on: the largest whose half-lowered threshold lies below the offset.
+
+    The sweep runs with the half unit on, so that is the whole code just below the zero crossing.
+    """
     codes, difference = numpy.asarray(codes, float), numpy.asarray(difference, float)
     if len(codes) < 2 or len(codes) != len(difference):
         raise MeasureError("the code sweep needs two or more points")
+    order = numpy.argsort(codes)
+    codes, difference = codes[order], difference[order]
     if not (difference.min() < 0 < difference.max()):
         raise MeasureError(f"the offset lies outside the code range: the difference runs from {difference.min():.4g} to {difference.max():.4g} V")
-    return int(round(codes[int(numpy.argmin(numpy.abs(difference)))]))
+    if numpy.any(numpy.diff(difference) >= 0):
+        raise MeasureError("the difference does not fall with the code, so the threshold is not monotonic")
+    index = int(numpy.flatnonzero(difference <= 0)[0])
+    crossing = codes[index - 1] + difference[index - 1] / (difference[index - 1] - difference[index]) * (codes[index] - codes[index - 1])
+    return int(numpy.floor(crossing + 1e-9))
 
 
 def decisions(time, dout, vdd, bits=BITS):
@@ -61,7 +70,9 @@ def margins(time, difference, gain, bits=BITS):
 
 def figures(folder):
     folder = Path(folder)
-    log = scalars(folder / "run.log", ["gain_ac", "noise_out", "null_meas", "slice_code", "vdd_run"])
+    log = scalars(folder / "run.log", ["gain_ac", "noise_out", "null_meas", "slice_code", "vdd_run", "bit_delay_us"])
+    if not 0 <= log["bit_delay_us"] <= FIRST_EDGE * 1e6:
+        raise MeasureError(f"the bits start {log['bit_delay_us']:g} us late, outside 0 to {FIRST_EDGE * 1e6:g} us, so the samples fall in other bits")
     sweep = read(folder / "null.txt", needed=["v-sweep", "vdiff"])
     tran = read(folder / "tran.txt", needed=["time", "v(dout)", "v(xrx.amp2p)", "v(xrx.amp2n)"])
     null = null_code(sweep["v-sweep"], sweep["vdiff"])

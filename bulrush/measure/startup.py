@@ -1,4 +1,4 @@
-"""Start-up time of the bias after a supply ramp, from the startup bench's tables.
+"""Start-up time of every bias current after a supply ramp, from the startup bench's tables.
 
     python3 -m bulrush.measure.startup RUN_FOLDER
 """
@@ -11,39 +11,56 @@ import numpy
 from .wrdata import MeasureError, read
 
 SETTLED = 0.9
-# The live stage-2 tail draws 0.8 to 1.3 uA at the corners and a dead core only leakage, so an operating point below this is no reference.
-LIVE_FLOOR = 0.2e-6
 SHORTEST_WINDOW = 40e-6
+# a transient from uic writes its first point one solver step after the start
+FIRST_POINT = 1e-9
+RAMP_START = 0.1
 OPERATING_POINT = "startup_op.txt"
 TRANSIENT = "startup_tran.txt"
-CURRENT = "bias_current"
+
+# A dead core leaves each current at leakage, picoamperes, while the live ones are tens of nanoamperes or more,
+# so an operating point below its floor is no reference.
+CURRENTS = {"detector_tails": 0.5e-6, "vb_stack": 10e-9, "stage1": 0.2e-6, "stage2": 0.2e-6,
+            "dac_reference": 10e-9, "dac_units": 10e-9}
 
 
-def live_current(table):
+def live_current(table, name):
     """The operating-point current, which must be the live state and not leakage."""
-    values = table[CURRENT]
+    values = table[name]
     if len(values) != 1:
         raise MeasureError(f"the operating point table has {len(values)} rows, not one")
     current = values[0]
-    if current < LIVE_FLOOR:
-        raise MeasureError(f"the operating point draws {current * 1e9:.4g} nA, below the live floor of {LIVE_FLOOR * 1e9:.4g} nA: the core is dead")
+    if current < CURRENTS[name]:
+        raise MeasureError(f"{name} draws {current * 1e9:.4g} nA at the operating point, below its live floor of {CURRENTS[name] * 1e9:.4g} nA: the core is dead")
     return current
 
 
+def check_ramp(time, supply):
+    """The window must open on the supply ramp from 0 V."""
+    time, supply = numpy.asarray(time, float), numpy.asarray(supply, float)
+    if len(time) < 2 or len(time) != len(supply):
+        raise MeasureError("the transient needs two or more samples of time and supply")
+    if not supply[-1] > 0 or supply[0] > RAMP_START * supply[-1]:
+        raise MeasureError(f"the supply starts at {supply[0]:.4g} V of {supply[-1]:.4g} V, so the ramp is missing")
+
+
 def start_time(time, current, target):
-    """(time of the last upward crossing of target, True) or (window length, False) when the current ends below it."""
+    """(time of the last upward crossing of target, True) or (window length, False) when the current ends below it.
+
+    A current above the target from the first sample on, lifted by the start-up injection, starts at that sample.
+    """
     time, current = numpy.asarray(time, float), numpy.asarray(current, float)
     if len(time) < 2 or len(time) != len(current):
         raise MeasureError("the transient needs two or more samples of time and current")
     if numpy.any(numpy.diff(time) <= 0):
         raise MeasureError("the transient's time does not rise")
-    if time[0] != 0:
+    if not 0 <= time[0] <= FIRST_POINT:
         raise MeasureError(f"the transient starts at {time[0]:.4g} s, not at the ramp's start")
     if time[-1] < SHORTEST_WINDOW:
         raise MeasureError(f"the window ends at {time[-1] * 1e6:.4g} us, short of {SHORTEST_WINDOW * 1e6:.4g} us")
     below = numpy.flatnonzero(current < target)
     if len(below) == 0:
-        raise MeasureError("the current is above the target at the ramp's start, so the ramp is missing")
+        return time[0], True
     last = below[-1]
     if last == len(time) - 1:
         return time[-1], False
@@ -52,11 +69,21 @@ def start_time(time, current, target):
 
 
 def measure(folder):
+    """{name: (target, time, settled)} for every bias current."""
     folder = Path(folder)
-    operating = read(folder / OPERATING_POINT, needed=[CURRENT])
-    transient = read(folder / TRANSIENT, needed=["time", CURRENT])
-    target = SETTLED * live_current(operating)
-    return (target, *start_time(transient["time"], transient[CURRENT], target))
+    operating = read(folder / OPERATING_POINT, needed=list(CURRENTS))
+    transient = read(folder / TRANSIENT, needed=["time", "supply", *CURRENTS])
+    check_ramp(transient["time"], transient["supply"])
+    found = {}
+    for name in CURRENTS:
+        target = SETTLED * live_current(operating, name)
+        found[name] = (target, *start_time(transient["time"], transient[name], target))
+    return found
+
+
+def last(found):
+    """The name and time of the current that settles last; one that never settles is last."""
+    return max(found.items(), key=lambda item: (not item[1][2], item[1][1]))[0]
 
 
 def main(argv=None):
@@ -65,13 +92,17 @@ def main(argv=None):
         print("usage: python3 -m bulrush.measure.startup RUN_FOLDER", file=sys.stderr)
         return 2
     try:
-        target, time, settled = measure(argv[0])
+        found = measure(argv[0])
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    if not settled:
-        print(f"the bias current does not stay above {target * 1e9:.4g} nA (90% of its operating point) by the end of the window")
-    print(f"t_start_us = {time * 1e6:.4g}")
+    for name, (target, time, settled) in found.items():
+        if not settled:
+            print(f"{name} does not stay above {target * 1e9:.4g} nA (90% of its operating point) by the end of the window")
+        print(f"t_{name}_us = {time * 1e6:.4g}")
+    slowest = last(found)
+    print(f"last to settle: {slowest}")
+    print(f"t_start_us = {found[slowest][1] * 1e6:.4g}")
     return 0
 
 

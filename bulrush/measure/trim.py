@@ -41,7 +41,7 @@ def nearest_code(codes, difference):
 def trim_figures(null_codes, null_difference, trimmed, untrimmed, gain):
     """Code picked at 27 C, and the offsets after and before trim at the corner, in uV at the detector output.
 
-    trimmed and untrimmed are the latch-input differences at the corner temperature, at the picked code and at code 0.
+    trimmed and untrimmed are the latch-input differences at the corner temperature, at the picked code and at the code of zero threshold.
     """
     check_gain(gain)
     return {"trim_code": nearest_code(null_codes, null_difference),
