@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CONFIG := signoff/bulrush.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tables frontend clock test signoff check bench clean layout
+.PHONY: all tables frontend clock layout test signoff check bench crossings clean
 
-all: tables frontend clock
+all: tables frontend clock layout
 
 tables:
 	$(PYTHON) -m bulrush.gmid build
@@ -15,19 +16,23 @@ frontend: tables
 clock:
 	$(PYTHON) -m bulrush.clockwave > benches/clock.sp
 
+layout:
+	$(PYTHON) -m layout.draw --out build/layout
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration: the receiver, and each drawn cell alone
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
 
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+crossings: all
+	$(PYTHON) -m bulrush.crossings
+
 clean:
 	rm -rf build
-
-layout:
-	$(PYTHON) -m layout.draw --out build/layout

@@ -61,6 +61,29 @@ DAC step
    A 1:40 reference mirror gave a 189 uV step. The mirror is 1:44, for
    172 uV (dac bench).
 
+DAC step on a die
+   The first release's dac bench on 16 fixed-seed samples gave a largest step
+   of 213.5 uV at tt (dac bench, 16 samples). Read die by die, the spread of
+   each die's mean step (155 to 202 uV, 7% one sigma) was larger than the
+   spread of the steps within a die (about 4%). The mean step is the ratio
+   of the unit current to the stage-1 tail current, so it moves with every
+   mirror between them: the short flat-reference mirror xpf to xpo (W 48 and
+   16 um at L 0.5 um, 6% alone), the PTAT sink xmp and the stage-1 tail
+   reference. xpf and xpo went to L 2 um at the same W/L, xmp to four times
+   its length, the stage-1 tail units to four times their area, and the DAC
+   units to W 2 um, L 16 um. The same bench then gave 161.5 to 179.5 uV at
+   tt and 157 to 177.5 uV at ff_hot, with 2.4% die to die and 2.5% within a
+   die.
+
+Offset and the stage-1 pair
+   With the midscale shift the code range covers 14 steps of offset of
+   either sign, so the offset sigma must stay near 0.75 mV. The trim bench on
+   16 samples at tt gave 0.86 mV with the stage-1 pair at W 34 um, L 4 um,
+   and 0.72 mV with the pair at W 68 um, L 8 um (same draws). The larger pair
+   loads the hold node, and the detector pole fell from 5.5 to 1.7 MHz
+   (amplifier bench), so the detector tails were raised to 1.33 uA a side,
+   which gives 2.8 MHz at tt and 2.6 MHz at ss_cold.
+
 Latch and bias
 --------------
 
@@ -81,6 +104,34 @@ Start-up current
    supply ramp and lifted by a copy of the core current, so the start-up
    draws no static current. The node only re-triggers on a ramp from 0 V,
    not on a brown-out.
+
+Start-up of the long lines
+   With the balun in place, the receiver waits for vb, which the 50 nA feed
+   charges through the 4 pF centre-tap bypass, and for the DAC line, which
+   carries 81 unit gates on 40 nA. Line injectors gated by su came first,
+   with su released by one core copy into 0.6 pF. They were too weak at
+   first (W 0.42 um, L 16 um gave 0.2 uA at ss_cold, so vb still crossed 90%
+   at 39 us, startup bench). Wider injectors worked, but su then released at
+   13 to 18 us, because the enlarged mirror gate line pg (about 11 pF) took
+   8 us to slew down. A pull-down on pg while su was low made the core copy
+   so strong that su released within 0.5 us, before vb had charged, and the
+   start-up failed at every corner. The mirror units went back to W 4 um,
+   L 8 um, the pg pull-down was removed, and only the large flat-reference
+   mirror line fp keeps its pull-down. The last current then reaches 90% at
+   6.3 us at tt, 7.5 us at ss_cold and 5.3 us at ff_hot (startup bench).
+   Note that the lines that the injectors push above their level return
+   within 10% of their operating point only after about 30 us (the vb stack
+   and the DAC units, startup bench), which the bench prints as t_settle_us.
+
+Start-up bench state
+   Before the transient, the bench solves the live operating point that sets
+   the targets. A transient started from a dc solution of the unpowered
+   circuit then left su, which only capacitors and off devices hold, near
+   the level of that operating point, and su released at once. The
+   transient now starts with uic, with every node discharged as a supply
+   ramp from 0 V leaves it. With the default tolerances the probe currents
+   on the 4 pF vb line read tens of nA of numerical noise, so the bench runs
+   with reltol 1e-6.
 
 Latch memory
    At ff_hot the NAND latch loaded the two StrongARM nodes unequally

@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before any circuit existed, against the requirements
 alone. Concrete cases were worked through it by hand calculation, and only
 faults that a case could show were kept. A second reading of the plan added R1
-to R3. The figures in the failing cases come from those calculations, not from
-simulation. Each fault below is tied to the test or run that covers it, or to
-the release that will.
+to R3. The figures in the failing cases of DR1 to DR8 and R1 to R3 come from
+those calculations, not from simulation. The first release was then read block
+by block and its sign-off run repeated, which added DR9 to DR13. Their failing
+cases were simulated on copies of the first release's own benches, except
+DR11, which is a hand calculation from the netlists. Each fault below is tied
+to the test or run that covers it, or to the release that will.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +125,60 @@ the release that will.
        sigma of the .noise estimate.
      - Rows margin_one and margin_zero of the project's configuration at
        every corner and at each coupling of -0.05, 0 and 0.05.
+   * - DR9
+     - The loop of xma and xmb that makes the flat DAC reference oscillated
+       at about 100 kHz before it had a dominant pole, and no row showed its
+       phase margin at any corner. A 2 nA step into its high-impedance node
+       overshot by 9% at ff_hot.
+     - blocks a requirement
+     - A zero-volt probe in the loop, and the refloop bench, which reads the
+       return ratio by Middlebrook's double injection (voltage and current
+       injected at the probe, in two .ac runs).
+     - Row ref_loop, phase margin at least 45 degrees at every corner, and
+       the measurement's tests on a two-pole loop of known margin.
+   * - DR10
+     - The start-up row timed the stage-2 tail, the fastest copy of the bias,
+       with the detector gates tied to vb through 5 ohm. With the balun and
+       its 4 pF centre-tap bypass in place, vb reached 90% 144 us after the
+       ramp at tt and 203 us at ss_cold, and detp 153 us and 215 us.
+     - blocks a requirement
+     - The bias feeds vb itself, and its start-up charges the detector tail
+       line, the stage-1 line, the DAC line and vb, and pulls the flat
+       reference mirror on, until the core copy xps releases it. The bench
+       ramps the receiver as wired and times every bias current at its
+       block's pins.
+     - Row bias_startup (detector tails, vb stack, stage tails, DAC
+       reference and units), the measurement's tests, and the planted
+       start-up fault.
+   * - DR11
+     - The untrimmed offset reached about 0.75 mV one sigma, and the slicing
+       code null + 3 clipped at +15 once the null passed +12, an offset of
+       2.9 sigma at ff_hot.
+     - margin risk
+     - Three fixed DAC units on the raising side shift the midscale by half
+       the slicing level, so the range covers 14 steps of offset of either
+       sign, and a stage-1 pair of four times the area cuts the offset sigma.
+     - Rows range_slice, range_margin_one and range_margin_zero: the slice
+       bench at ff_hot with a forced offset of plus and minus 3 sigma of the
+       trim samples.
+   * - DR12
+     - At -10 dBm stage 1 left saturation 1.0 to 1.3 us after a '1', and at
+       the worst clock-to-bit phase the '0' after each '1' was decided with
+       3.2 sigma at 1.05 us into the bit.
+     - margin risk
+     - The detector tails carry 1.33 uA a side instead of 0.48 uA, so the
+       hold node slews down almost three times faster after a strong '1'.
+     - The 1011 burst at -10 dBm with the phase stepped by 0.1 us among the
+       crossings, and its worst phase kept as the rows overload_slice and
+       overload_margin_zero.
+   * - DR13
+     - dac_lsb held only the nominal die. On 16 fixed-seed samples the
+       largest step reached 213.5 uV at tt and 216.5 uV at ff_hot, mostly
+       from the spread of each die's mean step (7% one sigma), which came
+       from the short flat-reference mirror xpf to xpo and the small
+       stage-1 tail reference.
+     - blocks a requirement
+     - DAC units of four times the area, a flat-reference mirror of 16 times
+       the area, a larger PTAT sink in the flat reference, and stage-1 tail
+       units of four times the area.
+     - Row dac_lsb on 16 fixed-seed samples at every corner.

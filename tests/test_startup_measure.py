@@ -27,6 +27,10 @@ def write(folder, time, shapes, live=None, supply=None):
     return folder
 
 
+def measure_rows(folder):
+    return startup.measure(folder)[0]
+
+
 def ramp(time, end):
     return numpy.clip(time / end, 0, 1)
 
@@ -34,7 +38,7 @@ def ramp(time, end):
 def test_known_ramp(tmp_path):
     # a linear rise to the live current at 8 us crosses 90% at 7.2 us
     time = window()
-    found = startup.measure(write(tmp_path, time, {"stage2": ramp(time, 8e-6)}))
+    found = measure_rows(write(tmp_path, time, {"stage2": ramp(time, 8e-6)}))
     for name, (target, crossing, settled) in found.items():
         assert settled
         assert target == pytest.approx(0.9 * LIVE[name])
@@ -44,7 +48,7 @@ def test_known_ramp(tmp_path):
 @pytest.mark.parametrize("slow, fast", [("vb_stack", "dac_units"), ("dac_units", "vb_stack")])
 def test_last_current_is_picked_in_either_order(tmp_path, slow, fast):
     time = window()
-    found = startup.measure(write(tmp_path, time, {fast: ramp(time, 4e-6), slow: ramp(time, 15e-6)}))
+    found = measure_rows(write(tmp_path, time, {fast: ramp(time, 4e-6), slow: ramp(time, 15e-6)}))
     assert startup.last(found) == slow
     assert found[slow][1] == pytest.approx(13.5e-6, rel=1e-3)
     assert found[fast][1] == pytest.approx(3.6e-6, rel=1e-3)
@@ -54,13 +58,13 @@ def test_falling_overshoot_is_not_a_crossing(tmp_path):
     # injection lifts the current to 3x, then it settles from above, so the one upward crossing counts
     time = window()
     shape = numpy.interp(time, [0, 1e-6, 3e-6, 6e-6, 60e-6], [0, 3, 3, 1, 1])
-    found = startup.measure(write(tmp_path, time, {"detector_tails": shape}))
+    found = measure_rows(write(tmp_path, time, {"detector_tails": shape}))
     assert found["detector_tails"][2]
     assert found["detector_tails"][1] == pytest.approx(0.3e-6, rel=1e-2)
 
 
 def test_last_crossing_after_collapse():
-    found = startup.measure(f"{CASES}/startup_recross")
+    found = measure_rows(f"{CASES}/startup_recross")
     base = 7.2e-7
     expected = 8e-6 + 6e-6 * (0.9 * base - 1e-9) / (base - 1e-9)
     assert startup.last(found) == "stage2"
@@ -72,7 +76,7 @@ def test_dead_line_fails_even_when_others_settle(tmp_path):
     time = window()
     dead = numpy.full_like(time, 0.005)
     dead[0] = 0
-    found = startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6), "dac_reference": dead}))
+    found = measure_rows(write(tmp_path, time, {"stage1": ramp(time, 8e-6), "dac_reference": dead}))
     assert not found["dac_reference"][2]
     assert found["dac_reference"][1] == pytest.approx(60e-6)
     assert startup.last(found) == "dac_reference"
@@ -81,31 +85,31 @@ def test_dead_line_fails_even_when_others_settle(tmp_path):
 def test_brief_lift_then_collapse_fails(tmp_path):
     time = window()
     shape = numpy.interp(time, [0, 1e-6, 4e-6, 6e-6, 60e-6], [0, 3, 3, 0.001, 0.001])
-    found = startup.measure(write(tmp_path, time, {"vb_stack": shape}))
+    found = measure_rows(write(tmp_path, time, {"vb_stack": shape}))
     assert not found["vb_stack"][2]
 
 
 def test_dead_operating_point_fails(tmp_path):
     time = window()
     with pytest.raises(MeasureError, match="core is dead"):
-        startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}, live={"vb_stack": 3e-12}))
+        measure_rows(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}, live={"vb_stack": 3e-12}))
 
 
 def test_short_window_fails(tmp_path):
     time = window(end=25e-6)
     with pytest.raises(MeasureError, match="window"):
-        startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}))
+        measure_rows(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}))
 
 
 def test_missing_ramp_fails(tmp_path):
     time = window()
     with pytest.raises(MeasureError, match="ramp is missing"):
-        startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}, supply=numpy.full_like(time, 1.8)))
+        measure_rows(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}, supply=numpy.full_like(time, 1.8)))
 
 
 def test_current_lifted_from_the_start_settles_at_once(tmp_path):
     time = window()
-    found = startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6), "dac_reference": numpy.full_like(time, 5.0)}))
+    found = measure_rows(write(tmp_path, time, {"stage1": ramp(time, 8e-6), "dac_reference": numpy.full_like(time, 5.0)}))
     assert found["dac_reference"][2]
     assert found["dac_reference"][1] == 0
     assert startup.last(found) != "dac_reference"
@@ -114,7 +118,7 @@ def test_current_lifted_from_the_start_settles_at_once(tmp_path):
 def test_late_window_fails(tmp_path):
     time = window() + 2e-6
     with pytest.raises(MeasureError, match="starts at"):
-        startup.measure(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}))
+        measure_rows(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}))
 
 
 def test_missing_current_fails(tmp_path):
@@ -123,17 +127,17 @@ def test_missing_current_fails(tmp_path):
     table = (folder / startup.TRANSIENT).read_text().replace("dac_units", "dac_unit")
     (folder / startup.TRANSIENT).write_text(table)
     with pytest.raises(MeasureError, match="no column dac_units"):
-        startup.measure(folder)
+        measure_rows(folder)
 
 
 def test_garbled_table_fails():
     with pytest.raises(MeasureError, match="not a number"):
-        startup.measure(f"{CASES}/startup_garbled")
+        measure_rows(f"{CASES}/startup_garbled")
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such table"):
-        startup.measure(tmp_path)
+        measure_rows(tmp_path)
 
 
 def test_command_fails_without_data(tmp_path, capsys):
@@ -148,5 +152,22 @@ def test_command_prints_window_for_dead_line(tmp_path, capsys):
     assert startup.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "vb_stack does not stay above" in out
-    assert "last to settle: vb_stack" in out
+    assert "last to reach 90%: vb_stack" in out
     assert "t_start_us = 60" in out
+
+
+def test_settling_band_after_overshoot(tmp_path):
+    # 3x from 1 to 3 us, then a fall to 1.2x at 6 us and to 1x at 10 us: within 10% from 8 us on
+    time = window()
+    shape = numpy.interp(time, [0, 1e-6, 3e-6, 6e-6, 10e-6, 60e-6], [0, 3, 3, 1.2, 1, 1])
+    _, settling = startup.measure(write(tmp_path, time, {"dac_units": shape, "stage1": ramp(time, 2e-6)}))
+    assert settling["dac_units"][0] == pytest.approx(8.0e-6, abs=0.11e-6)
+    assert settling["stage1"][0] == pytest.approx(1.8e-6, abs=0.11e-6)
+
+
+def test_stuck_injection_never_settles(tmp_path):
+    time = window()
+    shape = numpy.interp(time, [0, 1e-6, 60e-6], [0, 3, 3])
+    found, settling = startup.measure(write(tmp_path, time, {"vb_stack": shape}))
+    assert found["vb_stack"][2]
+    assert not settling["vb_stack"][1]

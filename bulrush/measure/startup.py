@@ -15,6 +15,7 @@ SHORTEST_WINDOW = 40e-6
 # a transient from uic writes its first point one solver step after the start
 FIRST_POINT = 1e-9
 RAMP_START = 0.1
+SETTLE_BAND = 0.1
 OPERATING_POINT = "startup_op.txt"
 TRANSIENT = "startup_tran.txt"
 
@@ -68,21 +69,34 @@ def start_time(time, current, target):
     return time[last] + fraction * (time[last + 1] - time[last]), True
 
 
+def settle_time(time, current, live, band=SETTLE_BAND):
+    """(time after which the current stays within band of its live value, True), or (window length, False)."""
+    time, current = numpy.asarray(time, float), numpy.asarray(current, float)
+    outside = numpy.flatnonzero(numpy.abs(current / live - 1) > band)
+    if len(outside) == 0:
+        return time[0], True
+    last = outside[-1]
+    if last == len(time) - 1:
+        return time[-1], False
+    return time[last + 1], True
+
+
 def measure(folder):
-    """{name: (target, time, settled)} for every bias current."""
+    """{name: (target, time, settled)} for every bias current, and {name: (time, settled)} within the settling band."""
     folder = Path(folder)
     operating = read(folder / OPERATING_POINT, needed=list(CURRENTS))
     transient = read(folder / TRANSIENT, needed=["time", "supply", *CURRENTS])
     check_ramp(transient["time"], transient["supply"])
-    found = {}
+    found, settling = {}, {}
     for name in CURRENTS:
-        target = SETTLED * live_current(operating, name)
-        found[name] = (target, *start_time(transient["time"], transient[name], target))
-    return found
+        live = live_current(operating, name)
+        found[name] = (SETTLED * live, *start_time(transient["time"], transient[name], SETTLED * live))
+        settling[name] = settle_time(transient["time"], transient[name], live)
+    return found, settling
 
 
 def last(found):
-    """The name and time of the current that settles last; one that never settles is last."""
+    """The name of the current that reaches 90% last; one that never does is last."""
     return max(found.items(), key=lambda item: (not item[1][2], item[1][1]))[0]
 
 
@@ -92,7 +106,7 @@ def main(argv=None):
         print("usage: python3 -m bulrush.measure.startup RUN_FOLDER", file=sys.stderr)
         return 2
     try:
-        found = measure(argv[0])
+        found, settling = measure(argv[0])
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
@@ -100,9 +114,14 @@ def main(argv=None):
         if not settled:
             print(f"{name} does not stay above {target * 1e9:.4g} nA (90% of its operating point) by the end of the window")
         print(f"t_{name}_us = {time * 1e6:.4g}")
+    for name, (time, settled) in settling.items():
+        if not settled:
+            print(f"{name} is not within {SETTLE_BAND:.0%} of its operating point at the end of the window")
+        print(f"t_{name}_settle_us = {time * 1e6:.4g}")
     slowest = last(found)
-    print(f"last to settle: {slowest}")
+    print(f"last to reach 90%: {slowest}")
     print(f"t_start_us = {found[slowest][1] * 1e6:.4g}")
+    print(f"t_settle_us = {max(time for time, _ in settling.values()) * 1e6:.4g}")
     return 0
 
 
