@@ -10,7 +10,7 @@ rsp sourcep inp 45k
 rsn sourcen inn 45k
 
 * bias current from the beta multiplier, with its output resistance
-ibias vdd ib 100n
+ibias vdd ib 200n
 rbias vdd ib 100meg
 
 xdut inp inn outp outn ib vdd 0 bw_amp1

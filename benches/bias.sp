@@ -31,8 +31,8 @@ cload_n amp2n 0 30f
 xdac on on on on on on on on on on on on on on on on
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dacp dacn ib_dac vdd_dac vss_dac bw_dac
 ron on vdd_dac 1k
-xrp vdd_dac dacp 0 sky130_fd_pr__res_high_po w=0.35 l=630
-xrn vdd_dac dacn 0 sky130_fd_pr__res_high_po w=0.35 l=630
+xrp vdd_dac dacp 0 sky130_fd_pr__res_high_po w=0.35 l=315
+xrn vdd_dac dacn 0 sky130_fd_pr__res_high_po w=0.35 l=315
 
 .control
 tran 50n 60u

@@ -4,14 +4,14 @@ bulrush-wake dac_alone bench: unit array step between adjacent codes, on its own
 vdd vdd 0 {vdd}
 
 * reference current, with the output resistance of a real source
-iib 0 ib 40n
+iib 0 ib 80n
 rib ib 0 100meg
 
 * stage-1 loads, each through a current sense
 vsensep vdd loadp 0
 vsensen vdd loadn 0
-xloadp loadp outp 0 sky130_fd_pr__res_high_po w=0.35 l=630
-xloadn loadn outn 0 sky130_fd_pr__res_high_po w=0.35 l=630
+xloadp loadp outp 0 sky130_fd_pr__res_high_po w=0.35 l=315
+xloadn loadn outn 0 sky130_fd_pr__res_high_po w=0.35 l=315
 
 * code and half from the logic, half low
 vcode code 0 0

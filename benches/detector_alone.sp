@@ -19,13 +19,13 @@ vmeter vdd vdd_det 0
 xdut gp gn vb outp outn ib vdd_det 0 bw_detector
 
 * stage 1 input pair with its loads and tail
-xs1p drainn outp tail 0 sky130_fd_pr__nfet_01v8 w=34 l=4 ad=9.86 as=9.86 pd=68.58 ps=68.58
-xs1n drainp outn tail 0 sky130_fd_pr__nfet_01v8 w=34 l=4 ad=9.86 as=9.86 pd=68.58 ps=68.58
-xr1p vdd drainp 0 sky130_fd_pr__res_high_po w=0.35 l=630
-xr1n vdd drainn 0 sky130_fd_pr__res_high_po w=0.35 l=630
+xs1p drainn outp tail 0 sky130_fd_pr__nfet_01v8 w=68 l=8 ad=19.72 as=19.72 pd=136.58 ps=136.58
+xs1n drainp outn tail 0 sky130_fd_pr__nfet_01v8 w=68 l=8 ad=19.72 as=19.72 pd=136.58 ps=136.58
+xr1p vdd drainp 0 sky130_fd_pr__res_high_po w=0.35 l=315
+xr1n vdd drainn 0 sky130_fd_pr__res_high_po w=0.35 l=315
 xs1tail tail ibs1 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xs1diode ibs1 ibs1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-iibs1 vdd ibs1 dc 100n
+iibs1 vdd ibs1 dc 200n
 ribs1 vdd ibs1 100meg
 
 * differential probe current at the outputs, zero at dc

@@ -2,8 +2,11 @@ bulrush-wake start-up bench: every bias current of the receiver as wired, after 
 .include ../circuits/frontend_values.spice
 .include levels.sp
 
+.param ramp_time=1u
+.param window=60u
+
 * the dc value sets the operating point, the ramp drives the transient
-vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp_time} {vdd})
 rsupply supply vdd 2
 
 * antenna port terminated, clock held low, code from the logic
@@ -40,6 +43,10 @@ cw_amp2n amp2n 0 5f
 cw_clk clk 0 10f
 cw_dout dout 0 10f
 
+* window length, read back for the control section, which sees only probed vectors
+vwindow window_length 0 {window}
+.probe v(window_length)
+
 * bias currents as the blocks draw them
 * detector tails from its supply pin, vb stack from its vb pin, stage tails from their supply pins,
 * dac reference from its ib pin and the dac units from its two output pins
@@ -57,6 +64,8 @@ set wr_vecnames
 
 * live operating point at full supply
 op
+let window_run = v(window_length)
+set window_text = $&window_run
 let detector_tails = xdetector:vdd#branch
 let vb_stack = xdetector:vb#branch
 let stage1 = xamp1:vdd#branch
@@ -65,11 +74,11 @@ let dac_reference = xdac:ib#branch
 let dac_units = xdac:outp#branch + xdac:outn#branch
 wrdata startup_op.txt detector_tails vb_stack stage1 stage2 dac_reference dac_units
 
-* ramp from 0 V, window three times the limit
+* ramp from 0 V, window by default three times the limit
 * uic starts every node and capacitor discharged, as a supply from 0 V leaves them; a dc start from the
 * unpowered circuit leaves the start-up node su wherever the operating point above left it
 save v(vdd) xdetector:vdd#branch xdetector:vb#branch xamp1:vdd#branch xamp2:vdd#branch xdac:ib#branch xdac:outp#branch xdac:outn#branch
-tran 20n 60u uic
+tran 20n $window_text uic
 let detector_tails = xdetector:vdd#branch
 let vb_stack = xdetector:vb#branch
 let stage1 = xamp1:vdd#branch

@@ -24,7 +24,8 @@ xr5 nr4 vss vss sky130_fd_pr__res_high_po w=0.35 l=139
 
 * ptat outputs
 xo1 ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xm3, long for output resistance
-xo2 ib_amp1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xo2a ib_amp1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units, 200 nA for stage 1
+xo2b ib_amp1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo3 ib_amp2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo4 ib_vb pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 50 nA into the detector's vb stack
 
@@ -37,8 +38,8 @@ xmp fg ng vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=16 ad=1.508 as=1.508 pd=11.4 p
 xcd fd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ dominant pole of the vgs loop, it rings without
 * loop probe, a zero-volt break where the refloop bench injects to read the loop gain
 vloop fd_gate fd 0
-xpf fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ wide for a low vsg, headroom at ss, and WL 384 um^2 so the 1:3 ratio to xpo holds to 1.5% on a die
-xpo ib_dac fp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ one third of xpf
+xpf fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ wide for a low vsg, headroom at ss, and WL 384 um^2 so the 3:2 ratio to xpo holds to 1.5% on a die
+xpo ib_dac fp vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ two thirds of xpf, 80 nA, because the DAC unit tracks the stage-1 tail
 
 * flat reference resistor, 41 units of the bias resistor
 xra1 fg fr1 vss sky130_fd_pr__res_high_po w=0.35 l=139

@@ -5,7 +5,7 @@
 + therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 half outp outn
 + ib vdd vss
 
-* reference diode, 46 units of 0.87 nA
+* reference diode, 46 units of 1.74 nA
 * every unit is the same device, so the 1:46 ratio holds at every corner
 xmr0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
