@@ -63,23 +63,25 @@ let bit_delay_us = v(delay) * 1e6
 print bit_delay_us
 
 * forced offset at 27 C, from the detector's response to a 10 nA test current, refined once
+* values cross analyses as variables, since each operating point opens a new plot
 option temp=27
 let target = v(offset_target)
-let forced_current = 0
+set target_text = $&target
 if abs(target) > 0
   op
   let base = v(xrx.detp) - v(xrx.detn)
-  alter iforce dc=10n
+  set base_text = $&base
+  alter iforce dc=10e-9
   op
-  let forced_current = 10n * target / (v(xrx.detp) - v(xrx.detn) - base)
+  let forced_current = 10e-9 * $target_text / (v(xrx.detp) - v(xrx.detn) - $base_text)
   set current_run = $&forced_current
   alter iforce dc=$current_run
   op
-  let forced_current = forced_current * target / (v(xrx.detp) - v(xrx.detn) - base)
+  let forced_current = $current_run * $target_text / (v(xrx.detp) - v(xrx.detn) - $base_text)
   set current_run = $&forced_current
   alter iforce dc=$current_run
   op
-  let forced_offset_uv = (v(xrx.detp) - v(xrx.detn) - base) * 1e6
+  let forced_offset_uv = (v(xrx.detp) - v(xrx.detn) - $base_text) * 1e6
   print forced_offset_uv
 end
 
