@@ -167,10 +167,13 @@ to the test or run that covers it, or to the release that will.
        3.2 sigma at 1.05 us into the bit.
      - margin risk
      - The detector tails carry 1.33 uA a side instead of 0.48 uA, so the
-       hold node slews down almost three times faster after a strong '1'.
+       hold node slews down almost three times faster after a strong '1',
+       and stage 1 runs at twice the current with half the load, so it
+       leaves saturation twice as fast at the same gain.
      - The 1011 burst at -10 dBm with the phase stepped by 0.1 us among the
-       crossings, and its worst phase kept as the rows overload_slice and
-       overload_margin_zero.
+       crossings (doc/crossings.rst). Its worst phase is not a row of the CI
+       run yet, because one run takes about 45 minutes of a core, and the
+       pending list says so.
    * - DR13
      - dac_lsb held only the nominal die. On 16 fixed-seed samples the
        largest step reached 213.5 uV at tt and 216.5 uV at ff_hot, mostly
