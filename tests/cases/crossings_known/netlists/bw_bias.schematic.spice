@@ -1,0 +1,1 @@
+* netlist of bw_bias
