@@ -96,8 +96,9 @@ Overload recovery
    3.9 MHz at ss_cold (amplifier bench) at the same gain, and the DAC unit
    current doubles with it through the flat reference mirror, so the step
    stays where it was. The same probe then crossed zero 0.7 us after the
-   burst, and the crossings' phase sweep gives no bit error and a '0' margin
-   of 5.0 sigma or more at every phase up to 0.3 us (doc/crossings.rst).
+   burst, and the crossings' phase sweep gives no bit error at any phase and
+   a '0' margin of 4.7 sigma at the worst, with the bits 0.4 us late
+   (doc/crossings.rst).
 
 Latch and bias
 --------------
@@ -152,6 +153,37 @@ Latch memory
    At ff_hot the NAND latch loaded the two StrongARM nodes unequally
    depending on dout, and the clock kick turned that into about 9 mV of
    offset (latch bench). A pair of minimum inverters now buffers each StrongARM node.
+
+Layout
+------
+
+DAC output rails
+   The first DAC floorplan placed each steering pair beside its unit, with an
+   outp and outn rail pair along every row of the array. It passed DRC and
+   LVS, but the extracted netlist carried about 240 and 290 fF on outp and
+   outn and 105 fF between them, against the 9 fF that the schematic had
+   estimated, which would have pulled the stage-1 pole far down. The 35
+   steering slots now sit in one row along two 165 um rails, each unit's
+   drain runs down to its slot on its own line, and the extracted outputs
+   carry 27 and 31 fF (signoff run of signoff/bw_dac.toml).
+
+Stage-1 pair and loads
+   Magic's latch-up rule wants every n diffusion within 15 um of a substrate
+   tap, which the pair's row broke until a tap strip was laid under it. The
+   first bw_amp1 missed its pole row at ss_cold (1.15 MHz against 1.2 MHz,
+   extracted), because of the coupling between the two long output lines,
+   and met it once the lines were spaced 3 um apart and the pair's source and
+   drain columns stayed on li. When the loads were halved to 315 um, the
+   five-segment interleave of 63 um stripes shorted outp to outn in the
+   extraction. Two segments of 157.5 um each, wider than the pair, fixed it
+   (signoff run of signoff/bw_amp1.toml).
+
+Detector rows
+   Runs of the layout script with other finger and tail counts found three
+   placement faults that the drawn sizes did not show: xm11 could miss the vb
+   bus, an odd tail count gave the wrong row, and the tail buses could miss
+   the output columns. The separate tail islands also left n implant gaps
+   under the 0.38 um spacing, so one implant now covers the whole tail row.
 
 Benches
 -------
