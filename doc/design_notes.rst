@@ -171,7 +171,7 @@ Stage-1 pair and loads
    Magic's latch-up rule wants every n diffusion within 15 um of a substrate
    tap, which the pair's row broke until a tap strip was laid under it. The
    first bw_amp1 missed its pole row at ss_cold (1.15 MHz against 1.2 MHz,
-   extracted), because of the coupling between the two long output lines,
+   extracted), with the two long output lines across the whole pair,
    and met it once the lines were spaced 3 um apart and the pair's source and
    drain columns stayed on li. When the loads were halved to 315 um, the
    five-segment interleave of 63 um stripes shorted outp to outn in the
