@@ -89,10 +89,17 @@ def test_brief_lift_then_collapse_fails(tmp_path):
     assert not found["vb_stack"][2]
 
 
-def test_dead_operating_point_fails(tmp_path):
+def test_dead_operating_point_takes_the_window(tmp_path, capsys):
     time = window()
-    with pytest.raises(MeasureError, match="core is dead"):
-        measure_rows(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}, live={"vb_stack": 3e-12}))
+    folder = write(tmp_path, time, {"stage1": ramp(time, 8e-6)}, live={"vb_stack": 3e-12})
+    found = measure_rows(folder)
+    assert found["vb_stack"] == (None, pytest.approx(60e-6), False)
+    assert found["stage1"][2]
+    assert startup.last(found) == "vb_stack"
+    assert startup.main([str(folder)]) == 0
+    out = capsys.readouterr().out
+    assert "core rests dead" in out
+    assert "t_start_us = 60" in out
 
 
 def test_short_window_fails(tmp_path):

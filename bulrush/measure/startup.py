@@ -26,14 +26,12 @@ CURRENTS = {"detector_tails": 0.5e-6, "vb_stack": 10e-9, "stage1": 0.2e-6, "stag
 
 
 def live_current(table, name):
-    """The operating-point current, which must be the live state and not leakage."""
+    """The operating-point current, or None where it is leakage and the core rests dead."""
     values = table[name]
     if len(values) != 1:
         raise MeasureError(f"the operating point table has {len(values)} rows, not one")
     current = values[0]
-    if current < CURRENTS[name]:
-        raise MeasureError(f"{name} draws {current * 1e9:.4g} nA at the operating point, below its live floor of {CURRENTS[name] * 1e9:.4g} nA: the core is dead")
-    return current
+    return current if current >= CURRENTS[name] else None
 
 
 def check_ramp(time, supply):
@@ -90,6 +88,11 @@ def measure(folder):
     found, settling = {}, {}
     for name in CURRENTS:
         live = live_current(operating, name)
+        if live is None:
+            # a circuit that can rest with its core dead has no live current to reach, so the window is its time
+            found[name] = (None, transient["time"][-1], False)
+            settling[name] = (transient["time"][-1], False)
+            continue
         found[name] = (SETTLED * live, *start_time(transient["time"], transient[name], SETTLED * live))
         settling[name] = settle_time(transient["time"], transient[name], live)
     return found, settling
@@ -111,7 +114,9 @@ def main(argv=None):
         print(f"startup: {error}", file=sys.stderr)
         return 1
     for name, (target, time, settled) in found.items():
-        if not settled:
+        if target is None:
+            print(f"{name} is leakage at the operating point, below its live floor of {CURRENTS[name] * 1e9:.4g} nA: the core rests dead")
+        elif not settled:
             print(f"{name} does not stay above {target * 1e9:.4g} nA (90% of its operating point) by the end of the window")
         print(f"t_{name}_us = {time * 1e6:.4g}")
     for name, (time, settled) in settling.items():
