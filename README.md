@@ -1,34 +1,61 @@
 # bulrush-wake
 
-bulrush-wake is a 2.44 GHz on-off-keyed wake-up receiver for a sky130 wearable patch chip. It listens continuously on about 7.1 uW, slices OOK wake-up bits at 500 kb/s and -38 dBm from a 50 ohm antenna, and hands each decision to the chip's logic, which matches an 8-bit pattern so that the main radio can sleep. A production tester trims the slicing threshold through a test mode.
+bulrush-wake is a 2.44 GHz on-off-keyed wake-up receiver for a sky130 wearable patch chip. It listens continuously on about 13 uW, slices OOK wake-up bits at 500 kb/s and -38 dBm from a 50 ohm antenna, and hands each decision to the chip's logic, which matches an 8-bit pattern so that the main radio can sleep. A production tester trims the slicing threshold through a test mode.
 
-A passive front end (series match inductor, shunt MIM capacitor and a centre-tapped balun, chosen by the two-port kQ-product method) steps the antenna signal up into a gate-driven subthreshold NMOS envelope detector. An undriven replica of the detector gives the reference, so detector and replica form a differential baseband pair. Two open-loop stages with res_high_po loads amplify it, a 31-unit thermometer DAC shifts the slicing threshold at the stage-1 outputs, and a StrongARM latch clocked at 2 MHz slices it. A weak-inversion beta multiplier with start-up feeds every block.
+A passive front end (series match inductor, shunt MIM capacitor and a centre-tapped balun, chosen by the two-port kQ-product method) steps the antenna signal up into a gate-driven subthreshold NMOS envelope detector. An undriven replica of the detector gives the reference, so detector and replica form a differential baseband pair. Two open-loop stages with res_high_po loads amplify it, a 31-unit thermometer DAC with a fixed midscale shift moves the slicing threshold at the stage-1 outputs, and a StrongARM latch clocked at 2 MHz slices it. A weak-inversion beta multiplier with start-up feeds every block, the detector's vb stack included.
 
 ```
  rf_in ─ bw_match ─ bw_balun ═╤═ bw_detector ══ bw_amp1 ══╤══ bw_amp2 ══ bw_latch ─ dout
  (50 ohm)  Lm, Cm    L1:L2, Cc │  detector and    stage 1   │   stage 2     StrongARM,
                                │  replica pairs             │               SR latch
                          vb ───┘                 bw_dac ────┘  therm[30:0], half
-                               bw_bias: beta multiplier, start-up, tail references, flat DAC reference
+                               bw_bias: beta multiplier, start-up, tail references, vb feed, flat DAC reference
 ```
+
+The detector (bw_detector), the first stage (bw_amp1) and the DAC (bw_dac) are drawn by one gdstk script (`make layout`, layout/), and every bench simulates their netlists as Magic extracts them (capacitance only). The other blocks stay schematic, and the front end is lumped inductors of Q 10 outside the drawn core.
+
+## Threshold code
+
+The DAC code c runs from -16 to +15. With half low its threshold, referred to the detector output, is (c + 2) steps, because three fixed units always sink from the raising output. The offset of a die is nulled at the code c0 that the trim search ends on with half high (the largest code whose threshold, lowered by half a step, lies below the offset), and the receiver slices at c0 + 3. Offsets from -14 to +14 steps are covered with the slicing level inside the range.
+
+| Figure | Value | Run |
+|---|---|---|
+| DAC step, nominal die | 173.3 uV largest, 165.2 uV smallest | dac bench at tt, extracted core, no mismatch (`signoff sim signoff/bulrush.toml dac --corner tt --samples 0`) |
+| untrimmed offset, one sigma | 0.61 mV | trim bench at tt and 0 C, 16 fixed-seed samples, extracted core (`signoff sim signoff/bulrush.toml trim --corner tt`) |
+| offset range covered | 14 steps of either sign, 2.4 mV at ff_hot | range rows below |
 
 ## Results
 
-Every figure below is from the schematic: transistors with junction areas and estimated wire loads, and the front end as lumped inductors of Q 10. Nothing is drawn or extracted yet, and the model is not built. The figures come from `make check` (`signoff run signoff/bulrush.toml`) on this tree, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). Where a row has conditions or samples, the worst is given.
+Every figure below comes from the whole sign-off run of the receiver (`signoff run signoff/bulrush.toml`, part of `make check`) with the drawn core extracted, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). Where a row has conditions or samples, the worst is given.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| slice_tt, slice: bit errors, 0 1011 0 at 500 kb/s and -38 dBm | 0 | 0 | 0 | 0 |
-| margin_one: smallest decided '1' over the threshold, k_couple -0.05, 0, 0.05 | at least 3.1 sigma | 8.07 | 9.57 | 6.14 |
-| margin_zero: smallest decided '0' under the threshold, k_couple -0.05, 0, 0.05 | at least 3.1 sigma | 4.53 | 4.72 | 4.23 |
-| residual_offset: 27 C trim, at 0 and 70 C, 16 samples | at most 250 uV | 90.1 | 110.4 | 99.5 |
-| offset_untrimmed (printed) | none | 1537 | 1542 | 1532 |
-| dac_lsb: largest step, referred to the detector output | at most 200 uV | 172.0 | 167.1 | 176.7 |
-| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.83 | -10.21 | -9.37 |
-| bias_startup: 90% of the live bias current after a 1 us ramp | at most 20 us | 4.24 | 5.66 | 3.18 |
-| power: listening, clock running | at most 16 uW | 7.08 | | |
+| slice_tt, slice: bit errors, 0 1011 0 at 500 kb/s and -38 dBm, k_couple -0.05, 0, 0.05 | 0 | 0 | 0 | 0 |
+| margin_one: smallest decided '1' over the threshold, same runs | at least 3.1 sigma | 4.51 | 5.20 | 3.51 |
+| margin_zero: smallest decided '0' under the threshold, same runs | at least 3.1 sigma | 4.78 | 5.23 | 4.22 |
+| range_slice: bit errors with an offset of -2.2 and +2.2 mV to null | 0 | | | 0 |
+| range_margin_one, range_margin_zero: the same runs | at least 3.1 sigma | | | 3.19, 3.56 |
+| residual_offset: 27 C trim, at 0 and 70 C, 16 samples | at most 250 uV | 99.6 | 100.5 | 95.3 |
+| offset_untrimmed (printed) | none | 1117 | 1120 | 1114 |
+| dac_lsb: largest step on 16 samples, referred to the detector output | at most 200 uV | 183.8 | | |
+| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.96 | -9.49 | -10.47 |
+| bias_startup: the last bias current at 90% after a 1 us ramp | at most 20 us | 5.75 | 7.18 | 4.53 |
+| ref_loop: phase margin of the flat DAC reference loop | at least 45 deg | 63.6 | 67.0 | 59.5 |
+| power: listening, clock running | at most 16 uW | 13.08 | | |
 
-Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there. The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. At tt the slice bench found the null at code 0 and sliced at code 3, the gain from the detector output to the latch input is 53.5, and the noise estimate is 133 uV rms over 1 kHz to 1 GHz (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The kQ tool gives 40.8 mV peak differential at the gates at nominal and 37.3 mV in its worst case, with S11 of -11.2 dB at nominal (`python3 -m bulrush.kq choose`, detector load from the schematic).
+The rows with samples (dac_lsb) run them at tt, as the locked limits set. At tt the slice bench found the null at code -2, sliced at code 1, and measured a gain of 52.6 from the detector output to the latch input and a noise estimate of 109 uV rms there over 1 kHz to 1 GHz (102 uV at ss_cold and 119 to 120 uV at ff_hot). The kQ tool gives 40.0 mV peak differential at the gates at nominal and 36.4 mV in its worst case over the MIM corners of the kit, gate load at 10% and k_couple of -0.05, 0 and 0.05, with S11 of -11.3 dB at nominal (`python3 -m bulrush.kq choose`). The start-up injection leaves the vb stack and the DAC units above their level for a while, and they return within 10% of their operating points 29 to 35 us after the ramp (t_settle_us of the startup bench), which signoff/pending records.
+
+Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. The range rows force an offset of plus and minus 2.2 mV at the detector output (3.6 sigma of the trim samples) on the nominal die. The same pattern at -10 dBm, with the clock-to-bit phase stepped by 0.1 us at ss_cold, is run among the crossings (doc/crossings.rst) and not in CI, because one such run takes about 45 minutes of a core: it gives no bit error at any phase and a '0' margin of 4.7 sigma at the worst phase, with the bits 0.4 us late.
+
+Each drawn cell is also signed off alone by its own configuration, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in netgen:
+
+| Cell | Size | Wiring (extracted) | Own row | Worst corner |
+|---|---|---|---|---|
+| bw_detector | 148.1 x 39.0 um | 178 fF | detector pole with the stage-1 gates as load, at least 2 MHz | 2.40 MHz at ff_hot |
+| bw_amp1 | 5569 um^2 | 182 fF | stage-1 output pole with the stage-2 and DAC loads, at least 1.2 MHz | 2.68 MHz at ss_cold |
+| bw_dac | 204.2 x 56.0 um | 787 fF | largest step of the output current between adjacent codes at 80 nA, 3.20 to 3.76 nA | 3.64 nA at ff_hot |
+
+The planted layout fault (tests/faults/layout_dac_drain_on_neighbour_pair.patch, one unit's drain on the neighbouring switch pair) is caught by LVS, and the planted start-up fault (the injector on the mirror gate) fails bias_startup at every corner. The pictures are doc/layout_detector.png, doc/layout_amp1.png and doc/layout_dac.png.
 
 Rows not met and parts not built are listed in signoff/pending, which CI prints. The whole run ends SIGNOFF OPEN, with the model and logic rows open.
 
@@ -40,8 +67,9 @@ The project needs these on the machine:
 |---|---|
 | `signoff` | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. |
 | ngspice 45 | every bench |
-| sky130A under `$PDK_ROOT` | device models (libs.tech/combined) |
-| Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib | kQ tool, gm/ID tables, measurements, tests |
+| Magic, netgen, KLayout | run by `signoff` for DRC, LVS and extraction of the drawn cells |
+| sky130A under `$PDK_ROOT` | device models (libs.tech/combined) and the DRC and LVS rules |
+| Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib and gdstk | kQ tool, gm/ID tables, layout script, measurements, tests |
 
 ## Use
 
@@ -49,12 +77,13 @@ On a fresh machine, from the project's root:
 
 | Job | Command |
 |---|---|
-| sign-off of the receiver | `python3 -m pip install -r requirements.txt && make signoff` |
+| sign-off of the receiver and of each drawn cell | `python3 -m pip install -r requirements.txt && make signoff` |
 | the tests | `python3 -m pip install -r requirements.txt && make test` |
+| the crossings, outside CI | `make crossings` (about an hour on 4 cores) |
 
-`make check` runs both, and is the test command that CI runs (`bash .ci/run`, which installs the Python packages in a virtual environment of its own first). `make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing.
+`make check` runs the tests and the sign-off, and is the test command that CI runs (`bash .ci/run`, which installs the Python packages in a virtual environment of its own first). `make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing.
 
-`make all` builds what the circuits and benches are made from: the gm/ID tables (`build/gmid/`, from ngspice sweeps of nfet_01v8 and pfet_01v8 at tt and 27 C), the front-end values (`circuits/frontend_values.spice`, written by the kQ tool from an ngspice .ac run of the detector's gate load) and the sample clock (`benches/clock.sp`, written by `bulrush.clockwave`). The last two are committed, and CI fails if they differ from what their generators make.
+`make all` builds what the circuits and benches are made from: the gm/ID tables (`build/gmid/`, from ngspice sweeps of nfet_01v8 and pfet_01v8 at tt and 27 C), the front-end values (`circuits/frontend_values.spice`, written by the kQ tool from an ngspice .ac run of the detector's gate load and the kit's MIM corners), the sample clock (`benches/clock.sp`, written by `bulrush.clockwave`) and the layout (`build/layout/`, never committed). The front-end values and the clock are committed, and CI fails if they differ from what their generators make. The pictures doc/layout_*.png are made by `$PYTHON_EXE -m layout.plot build/layout/CELL.gds doc/layout_CELL.png`.
 
 ## Files
 
@@ -62,23 +91,28 @@ On a fresh machine, from the project's root:
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, bw_rx.sp at the top |
 | benches/ | ngspice decks, one a bench |
-| bulrush/ | the kQ tool, the gm/ID tables and the measurements that the benches' post scripts run |
-| signoff/ | bulrush.toml, the locked limits and the pending list |
+| bulrush/ | the kQ tool, the gm/ID tables, the crossings script and the measurements that the benches' post scripts run |
+| layout/ | the gdstk script of the drawn core: device functions and one module a cell |
+| crossings/ | the configuration of the crossings, run outside CI |
+| signoff/ | bulrush.toml and one configuration a drawn cell, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes, the crossings and the layout pictures |
 
 ## CPU time
 
-User time of one run on one core of this machine, signoff included. The whole of `make check` took 74 min of CPU and 13 min 31 s on 8 cores in its last run, most of it in the slice runs.
+Wall time of the last whole run of `bash .ci/run` on a clean clone, on 8 cores with every core busy, which slows each ngspice run about twice against a run alone. The whole run took 57 min 37 s of wall time and 5 h 24 min of CPU, most of it in the eleven slice runs, so it misses the 30 minutes that CI aims at.
 
-| Bench | Runs in CI | CPU time a run |
+| Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| slice | 3 corners, and 3 couplings at each for the margin rows | 7 min 27 s at tt |
-| trim | 3 corners, 2 temperatures, 16 samples | 12 s |
-| dac | 3 corners | 11 s |
-| s11 | 3 corners, 3 couplings | 3 s for the three couplings |
-| startup | 3 corners, and 3 more for the planted fault | 9 s |
-| power | tt | 7 s |
+| slice | 3 corners and 3 couplings, and 2 forced offsets at ff_hot | up to 26 min |
+| trim | 3 corners, 2 temperatures, 16 samples | up to 0.8 min |
+| dac | tt, 16 samples | up to 0.6 min |
+| s11 | 3 corners, 3 couplings | a few seconds |
+| startup, refloop | 3 corners each, and 3 more startup runs for the planted fault | up to 0.4 min |
+| power | tt | 0.5 min |
+| each drawn cell alone | DRC, LVS, extraction and one row at 3 corners | under 1 min |
+
+The slice bench at -10 dBm takes about 45 minutes a run under the same load, which is why the overload case runs with the crossings and not in CI.
 
 ## Kit
 
