@@ -100,6 +100,12 @@ Overload recovery
    a '0' margin of 4.7 sigma at the worst, with the bits 0.4 us late
    (doc/crossings.rst).
 
+Listening power
+   The faster detector (1.33 uA a side) and stage 1 (1 uA a side) raised the
+   listening power from 7.08 uW to 13.08 uW at tt (power bench), so 2.9 uW
+   of the 16 uW row is left for the logic, whose own estimate is at most
+   2 uW.
+
 Latch and bias
 --------------
 
