@@ -26,7 +26,7 @@ The DAC code c runs from -16 to +15. With half low its threshold, referred to th
 
 ## Results
 
-Every figure below comes from the whole sign-off run of the receiver (`signoff run signoff/bulrush.toml`, part of `make check`) with the drawn core extracted, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). Where a row has conditions or samples, the worst is given.
+Every figure below comes from the whole sign-off run of the receiver (`signoff run signoff/bulrush.toml`, part of `make check`, run by `bash .ci/run` on a clean clone of commit 88534dc) with the drawn core extracted, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). Where a row has conditions or samples, the worst is given.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
