@@ -93,10 +93,10 @@ xmk su vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 
 xcs su vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, holds su low through the ramp and then for the lines' charge
 * line injectors, sized to the gate load of each line, while su is low
 * every line ends in a diode, so a line pushed above its level settles back within a few of its C/gm
-xsd ib_det su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 uA at ss into the tail line, 1900 um^2 of gates
-xsa1 ib_amp1 su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a few 100 nA, 350 um^2 of gates
-xsc ib_dac su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2 uA at ss, 81 unit gates on 40 nA
-xsv ib_vb su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 4 uA at ss into vb and the 4 pF centre-tap bypass, which the whole chain waits for
+xsd ib_det su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA into the tail line, 1900 um^2 of gates
+xsa1 ib_amp1 su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a few 100 nA, 350 um^2 of gates on 200 nA
+xsc ib_dac su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA, 81 unit gates on 80 nA
+xsv ib_vb su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA into vb and the 4 pF centre-tap bypass, which the whole chain waits for
 
 * flat reference mirror start
 * st is high while su is low, and pulls the xpf gate line down, which xmb alone would slew at 120 nA

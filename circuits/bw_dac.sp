@@ -55,7 +55,7 @@ xmr44 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=
 xmr45 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * unit sinks
-* weak inversion, 1.9% sigma a unit from WL 32 um^2, so the largest of 31 steps stays under the limit on 16 dies
+* weak inversion, about 2.5% sigma a unit from WL 32 um^2, so the largest of 31 steps stays under the limit on 16 dies
 xmu0 unit0 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmu1 unit1 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmu2 unit2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
