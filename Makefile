@@ -50,8 +50,10 @@ crossings: all
 	$(PYTHON) -m bulrush.crossings
 
 # the datasheet's plots and results table, from the last whole sign-off run of the receiver
+# plots and results table from the last whole sign-off run; RUN names the commit that the run was made on
+RUN ?= $(shell git rev-parse --short HEAD)
 datasheet:
-	$(PYTHON) -m bulrush.datasheet build/signoff/bulrush doc
+	$(PYTHON) -m bulrush.datasheet build/signoff/bulrush doc "sign-off run of commit $(RUN)"
 
 # logic bench and reset test in Icarus, one figure each over every run
 # every bench run has the model's noise off, so the bench judges the logic and not the bit error rate

@@ -109,7 +109,8 @@ Normal operation
 In normal mode bw_logic drives the DAC with c = null_code + slice_level,
 saturated at +15, and half low. The DAC code c runs from -16 to +15 and turns
 on c + 16 units. Referred to the detector output, the threshold is (c + 2)
-steps of about 173 uV, because three fixed units always sink from the raising
+steps of about 173 uV (dac bench at tt on the nominal die, drawn core
+extracted), because three fixed units always sink from the raising
 side. dout is sampled through a two-flop synchroniser, and the matcher compares
 the last eight bits with pattern only on the clocks two after the latest rise
 of dout, modulo four, which places each bit's sample in its settled half.

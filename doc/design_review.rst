@@ -42,7 +42,9 @@ sign-off run, ``signoff run signoff/bulrush.toml``.
        bench requires the nearest code for offsets of 0.2, 0.5 and 0.8 step
        (row logic_bench), and the trim_mode bench runs the search of
        bw_logic on the transistor receiver, extracted core included, on
-       fixed-seed samples at every corner (row trim_mode_residual).
+       fixed-seed samples at every corner (row trim_mode_residual). In the
+       sign-off run of commit e0a761d the logic bench had no failure and
+       trim_mode_residual was at most 82 uV at 27 C.
    * - DR3
      - A match chosen for the largest nominal gate voltage falls to -4.0 dB
        with a coupling of 0.05 and the MIM capacitors 5% off, and to -2.4 dB
@@ -76,7 +78,8 @@ sign-off run, ``signoff run signoff/bulrush.toml``.
      - likely fails logic_bench
      - wake pulses on the first match and re-arms 32 clocks later.
      - The logic bench requires exactly one wake for each of ten patterns at
-       twelve clock-to-bit offsets (row logic_bench).
+       twelve clock-to-bit offsets (row logic_bench), with no failure in the
+       sign-off run of commit e0a761d.
    * - DR7
      - After a '1' at -10 dBm the hold capacitor discharges only through the
        tail, so the following '0' stays above the slicing level for a whole
@@ -107,7 +110,7 @@ sign-off run, ``signoff run signoff/bulrush.toml``.
        the latest rise of dout, which fall late in a bit.
      - The logic bench sends 10100000 at -30 dBm against the pattern
        11110000 at twelve clock-to-bit offsets and requires no wake (row
-       logic_bench).
+       logic_bench), with no failure in the sign-off run of commit e0a761d.
    * - R2
      - If the start-up fails at ss_cold, the final current is leakage and is
        reached soon after the ramp, so a bench that times 90% of the final

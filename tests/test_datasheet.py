@@ -57,3 +57,42 @@ def test_curve_without_column_fails():
 
 def test_missing_run_fails(tmp_path):
     assert datasheet.main([str(tmp_path / "absent"), str(tmp_path / "out")]) == 1
+
+
+def run_with_cells(folder, text):
+    run = folder / "spec" / "slice" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(text)
+    return folder
+
+
+def test_core_extracted_when_every_drawn_cell_is_magic_extraction(tmp_path):
+    text = "".join(f"* {cell}, extracted by Magic\n.subckt {cell}\n.ends\n" for cell in datasheet.CORE)
+    assert datasheet.core_extracted(run_with_cells(tmp_path, text))
+
+
+def test_core_not_extracted_when_a_cell_is_its_schematic(tmp_path):
+    text = "* bw_detector, extracted by Magic\n* bw_amp1, extracted by Magic\n* bw_dac\n.subckt bw_dac\n.ends\n"
+    assert not datasheet.core_extracted(run_with_cells(tmp_path, text))
+
+
+def test_core_source_names_the_schematic_top_with_the_drawn_core(tmp_path):
+    rows = datasheet.limits(CASES / "limits.toml")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nslice,tt k_couple=0.0,0,bits,schematic\n")
+    table = datasheet.results(tmp_path / "values.csv", rows)
+    assert "transistors, drawn core extracted" in datasheet.results_rst(table, rows, "a run", core=True)
+    assert "transistors, drawn core extracted" not in datasheet.results_rst(table, rows, "a run", core=False)
+
+
+def test_core_check_without_runs_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cells.spice"):
+        datasheet.core_extracted(tmp_path)
+
+
+def test_core_check_passes_over_a_run_with_no_cells(tmp_path):
+    text = "".join(f"* {cell}, extracted by Magic\n.subckt {cell}\n.ends\n" for cell in datasheet.CORE)
+    run_with_cells(tmp_path, text)
+    logic = tmp_path / "spec" / "logic" / "tt"
+    logic.mkdir(parents=True)
+    (logic / "cells.spice").write_text("* The cells of bench logic\n")
+    assert datasheet.core_extracted(tmp_path)

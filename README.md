@@ -28,24 +28,34 @@ The DAC code c runs from -16 to +15. With half low its threshold, referred to th
 
 ## Results
 
-Every figure below comes from the whole sign-off run of the receiver (`signoff run signoff/bulrush.toml`, part of `make check`, run by `bash .ci/run` on a clean clone of commit 88534dc) with the drawn core extracted, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). Where a row has conditions or samples, the worst is given.
+Every figure below comes from the whole sign-off run of commit e0a761d (`signoff run signoff/bulrush.toml`, part of `make check`, run by `bash .ci/run` on a clean clone with an empty HOME), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). The run ended SIGNOFF PASS on the receiver and on each drawn cell. Transistor rows simulate the drawn core (detector, first stage, DAC) from its Magic extraction and the other blocks from their schematics; model rows run the real-number model; logic rows run bw_logic in Icarus or through the flow. Where a row has conditions or samples, the worst is given. doc/datasheet_results.rst has the same figures, generated from the run's values.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| slice_tt, slice: bit errors, 0 1011 0 at 500 kb/s and -38 dBm, k_couple -0.05, 0, 0.05 | 0 | 0 | 0 | 0 |
-| margin_one: smallest decided '1' over the threshold, same runs | at least 3.1 sigma | 4.51 | 5.20 | 3.51 |
-| margin_zero: smallest decided '0' under the threshold, same runs | at least 3.1 sigma | 4.78 | 5.23 | 4.22 |
-| range_slice: bit errors with an offset of -2.2 and +2.2 mV to null | 0 | | | 0 |
-| range_margin_one, range_margin_zero: the same runs | at least 3.1 sigma | | | 3.19, 3.56 |
-| residual_offset: 27 C trim, at 0 and 70 C, 16 samples | at most 250 uV | 99.6 | 100.5 | 95.3 |
-| offset_untrimmed (printed) | none | 1117 | 1120 | 1114 |
-| dac_lsb: largest step on 16 samples, referred to the detector output | at most 200 uV | 183.8 | | |
-| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.96 | -9.49 | -10.47 |
-| bias_startup: the last bias current at 90% after a 1 us ramp | at most 20 us | 5.75 | 7.18 | 4.53 |
-| ref_loop: phase margin of the flat DAC reference loop | at least 45 deg | 63.6 | 67.0 | 59.5 |
-| power: listening, clock running | at most 16 uW | 13.08 | | |
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| slice_tt, slice: bit errors, 0 1011 0 at 500 kb/s and -38 dBm, k_couple -0.05, 0, 0.05 | 0 | 0 | 0 | 0 | transistors |
+| margin_one: smallest decided '1' over the threshold, same runs | at least 3.1 sigma | 4.51 | 5.21 | 3.51 | transistors |
+| margin_zero: smallest decided '0' under the threshold, same runs | at least 3.1 sigma | 4.78 | 5.23 | 4.22 | transistors |
+| range_slice: bit errors with an offset of -2.2 and +2.2 mV to null | 0 | | | 0 | transistors |
+| range_margin_one, range_margin_zero: the same runs | at least 3.1 sigma | | | 3.19, 3.56 | transistors |
+| residual_offset: 27 C static trim, at 0 and 70 C, 16 samples | at most 250 uV | 99.6 | 100.5 | 95.3 | transistors |
+| offset_untrimmed (printed) | none | 1117 | 1120 | 1114 | transistors |
+| dac_lsb: largest step on 16 samples, referred to the detector output | at most 200 uV | 183.8 | | | transistors |
+| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.96 | -9.49 | -10.47 | transistors |
+| bias_startup: the last bias current at 90% after a 1 us ramp | at most 20 us | 5.75 | 7.18 | 4.53 | transistors |
+| ref_loop: phase margin of the flat DAC reference loop | at least 45 deg | 63.6 | 67.0 | 59.5 | transistors |
+| power: listening, clock and bw_logic running | at most 16 uW | 13.07 | | | transistors, logic through d_cosim |
+| trim_mode_residual: bw_logic's search on the receiver, read through the latch at 27 C, 2 samples | at most 250 uV | 66.6 | 82.2 | 73.5 | transistors, logic through d_cosim |
+| trim_mode_code (printed): shifted-out code less the static sweep's code | none | -1 to 3 | 0 to 3 | -1 to 4 | transistors, logic through d_cosim |
+| model_pattern: bw_logic flags the full 8-bit pattern at -38 dBm around the model | at least 1 | 1 | 1 | 1 | model |
+| model_step: model's baseband step against a transistor burst | at most 15 % | 4.16 | 4.12 | 4.47 | model against transistors |
+| sensitivity_42dbm (stretch): bit error rate at -42 dBm, 10,000 bits | at most 0.001 | 0.087 | 0.041 | 0.192 | model, noise estimated from .noise |
+| logic_bench: failures of the self-checking bench | 0 | 0 | | | logic with the model, Icarus |
+| logic_reset: outputs unknown after reset | 0 | 0 | | | logic, Icarus |
+| logic_setup_slack, logic_hold_slack: slow and fast corners, 5% derate | at least 0 ns | 194.56, 0.21 | | | flow, routed layout |
+| logic_route: routing violations | 0 | 0 | | | flow, routed layout |
+| logic_power: flow estimate at typical, 1.8 V and 27 C | at most 2 uW | 1.87 | | | flow, routed layout |
 
-The rows with samples (dac_lsb) run them at tt, as the locked limits set. At tt the slice bench found the null at code -2, sliced at code 1, and measured a gain of 52.6 from the detector output to the latch input and a noise estimate of 109 uV rms there over 1 kHz to 1 GHz (102 uV at ss_cold and 119 to 120 uV at ff_hot). The kQ tool gives 40.0 mV peak differential at the gates at nominal and 36.4 mV in its worst case over the MIM corners of the kit, gate load at 10% and k_couple of -0.05, 0 and 0.05, with S11 of -11.3 dB at nominal (`python3 -m bulrush.kq choose`). The start-up injection leaves the vb stack and the DAC units above their level for a while, and they return within 10% of their operating points 29 to 35 us after the ramp (t_settle_us of the startup bench), which signoff/pending records.
+The stretch row sensitivity_42dbm is missed: about 1e-3 is reached near -41 dBm at tt (doc/datasheet_sensitivity.png). The rows with samples (dac_lsb) run them at tt, as the locked limits set. At tt the slice bench found the null at code -2, sliced at code 1, and measured a gain of 52.6 from the detector output to the latch input and a noise estimate of 109 uV rms there over 1 kHz to 1 GHz (102 uV at ss_cold and 119 uV at ff_hot). The kQ tool gives 40.0 mV peak differential at the gates at nominal and 36.4 mV in its worst case over the MIM corners of the kit, gate load at 10% and k_couple of -0.05, 0 and 0.05, with S11 of -11.3 dB at nominal (`python3 -m bulrush.kq choose`); with the drawn detector's wiring the model bench's transistor burst reads 37.0 mV at tt, which signoff/pending records. The start-up injection leaves the vb stack and the DAC units above their level for a while, and they return within 10% of their operating points 29 to 35 us after the ramp (t_settle_us of the startup bench), which signoff/pending records.
 
 Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. The range rows force an offset of plus and minus 2.2 mV at the detector output (3.6 sigma of the trim samples) on the nominal die. The same pattern at -10 dBm, with the clock-to-bit phase stepped by 0.1 us at ss_cold, is run among the crossings (doc/crossings.rst) and not in CI, because one such run takes about 45 minutes of a core: it gives no bit error at any phase and a '0' margin of 4.7 sigma at the worst phase, with the bits 0.4 us late.
 
@@ -59,7 +69,9 @@ Each drawn cell is also signed off alone by its own configuration, with zero DRC
 
 The planted layout fault (tests/faults/layout_dac_drain_on_neighbour_pair.patch, one unit's drain on the neighbouring switch pair) is caught by LVS, and the planted start-up fault (the injector on the mirror gate) fails bias_startup at every corner. The pictures are doc/layout_detector.png, doc/layout_amp1.png and doc/layout_dac.png.
 
-Rows not met and parts not built are listed in signoff/pending, which CI prints. The whole run ends SIGNOFF OPEN, with the model and logic rows open.
+The planted model fault (tests/faults/bias_dac_reference_width.patch, the output device of the DAC reference drawn four times as wide, so every DAC step is four times too large) fails model_pattern at every corner, and the planted logic fault (tests/faults/logic_matcher_on_every_clock.patch, the matcher's bit register loaded on every clock) fails logic_bench.
+
+Rows not met, open design items and parts not built are listed in signoff/pending, which CI prints.
 
 ## Tools
 
@@ -110,17 +122,21 @@ On a fresh machine, from the project's root:
 
 ## CPU time
 
-Wall time of the last whole run of `bash .ci/run` on a clean clone, on 8 cores with every core busy, which slows each ngspice run about twice against a run alone. The whole run took 57 min 37 s of wall time and 5 h 24 min of CPU, most of it in the eleven slice runs, so it misses the 30 minutes that CI aims at.
+Wall time of each run in the whole run of `bash .ci/run` on a clean clone of commit e0a761d, on 8 cores with every core busy, read from the times of each run folder's files. A busy machine slows each ngspice run about twice against a run alone. The whole CI run took 76 min of wall time, of which the sign-off's rows took 66 min, so it misses the 30 minutes that CI aims at (signoff/pending, ci_time).
 
-| Bench | Runs in CI | Wall time a run |
-|---|---|---|
-| slice | 3 corners and 3 couplings, and 2 forced offsets at ff_hot | up to 26 min |
-| trim | 3 corners, 2 temperatures, 16 samples | up to 0.8 min |
-| dac | tt, 16 samples | up to 0.6 min |
-| s11 | 3 corners, 3 couplings | a few seconds |
-| startup, refloop | 3 corners each, and 3 more startup runs for the planted fault | up to 0.4 min |
-| power | tt | 0.5 min |
-| each drawn cell alone | DRC, LVS, extraction and one row at 3 corners | under 1 min |
+| Bench | Runs in CI | Wall time a run | Wall time in all |
+|---|---|---|---|
+| slice | 3 corners and 3 couplings, and 2 forced offsets at ff_hot | 22 to 30 min | 309 min |
+| trim | 3 corners, 2 temperatures, 16 samples | up to 1.1 min | 76 min |
+| trim_mode | 3 corners, 2 samples | 8.4 to 9.4 min | 54 min |
+| model | 3 corners, and 3 more for the planted fault | 3.6 to 3.7 min | 22 min |
+| dac | tt, 16 samples | up to 0.7 min | 9 min |
+| flow | once | 4.8 min | 4.8 min |
+| startup, refloop | 3 corners each, and 3 more startup runs for the planted fault | up to 0.6 min | 3 min |
+| s11 | 3 corners, 3 couplings | a few seconds | 0.4 min |
+| power | tt | 0.7 min | 0.7 min |
+| logic | once, and once more for the planted fault | 3 s | 0.1 min |
+| each drawn cell alone | DRC, LVS, extraction and one row at 3 corners | under 1 min | |
 
 The slice bench at -10 dBm takes about 45 minutes a run under the same load, which is why the overload case runs with the crossings and not in CI.
 
