@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 rrf rf_in 0 50
 rclock clk 0 10k
 
-* code and half from the logic, half high
+* code and half as the logic drives them: half high for the null sweep, as in test mode,
+* and low for the offsets after and before trim, as in normal mode
 vcode code 0 0
 vselect select 0 1
 xlogic code therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9
@@ -36,30 +37,30 @@ op
 let run_temp = v(temperature)
 set tcorner = $&run_temp
 
-* code sweep at 27 C
+* code sweep at 27 C, half high
 option temp=27
 dc vcode -16 15 1
 let vdiff = v(xrx.amp2p) - v(xrx.amp2n)
 let temperature = v(temperature)
 wrdata sweep_27c.txt vdiff temperature
 
-* code nearest the null
-let magnitude = abs(vdiff)
-let best = 0
-let index = 1
-while index < length(magnitude)
-  if magnitude[index] < magnitude[best]
-    let best = index
+* the code that the test-mode search ends on: the largest code whose half-lowered threshold lies below
+* the offset, or -16 if none does; with half low its threshold is the one nearest the offset
+let trim_code = -16
+let index = 0
+while index < length(vdiff)
+  if vdiff[index] > 0
+    let trim_code = index - 16
   end
   let index = index + 1
 end
-let trim_code = best - 16
 print trim_code
 set code_run = $&trim_code
 
-* offsets at the corner temperature, trimmed and at code -2, where the threshold is zero
+* offsets at the corner temperature with half low, trimmed and at code -2, where the threshold is zero
 * two operating points in place of a second sweep, because each code flip costs a gmin-stepping solve
 option temp=$tcorner
+alter vselect dc=0
 alter vcode dc=$code_run
 op
 let vdiff_trim = v(xrx.amp2p) - v(xrx.amp2n)

@@ -13,44 +13,67 @@ STEP = 170e-6
 
 
 def sweep(offset, codes=measure.CODES, gain=GAIN):
-    """Latch-input difference with half high: the threshold of code c is c steps."""
+    """Latch-input difference with half high: the threshold of code c is c + 1.5 steps."""
     codes = numpy.asarray(codes, float)
-    return codes, gain * (offset - codes * STEP)
+    return codes, gain * (offset - (codes + 1.5) * STEP)
 
 
 def corner_figures(offset, drift):
     """Figures when the null sweep sees offset and the corner adds drift."""
     codes, difference = sweep(offset)
-    code = measure.nearest_code(codes, difference)
+    code = measure.search_code(codes, difference)
     corner = offset + drift
-    trimmed = GAIN * (corner - code * STEP)
+    trimmed = GAIN * (corner - (code + 2) * STEP)
     return measure.trim_figures(codes, difference, trimmed, GAIN * corner, GAIN)
 
 
 def test_known_offset_and_drift():
     found = corner_figures(2.3 * STEP, 60e-6)
-    assert found["trim_code"] == 2
+    assert found["trim_code"] == 0
     assert found["residual_uv"] == pytest.approx(0.3 * 170 + 60, abs=0.01)
     assert found["offset_untrimmed_uv"] == pytest.approx(2.3 * 170 + 60, abs=0.01)
 
 
 def test_negative_offset_picks_a_negative_code():
     found = corner_figures(-4.7 * STEP, -30e-6)
-    assert found["trim_code"] == -5
+    assert found["trim_code"] == -7
     assert found["residual_uv"] == pytest.approx(0.3 * 170 - 30, abs=0.01)
     assert found["offset_untrimmed_uv"] == pytest.approx(4.7 * 170 + 30, abs=0.01)
 
 
 def test_descending_sweep_picks_the_same_code():
     codes, difference = sweep(2.3 * STEP)
-    assert measure.nearest_code(codes[::-1], difference[::-1]) == measure.nearest_code(codes, difference) == 2
+    assert measure.search_code(codes[::-1], difference[::-1]) == measure.search_code(codes, difference) == 0
     codes, difference = sweep(-0.6 * STEP)
-    assert measure.nearest_code(codes[::-1], difference[::-1]) == measure.nearest_code(codes, difference) == -1
+    assert measure.search_code(codes[::-1], difference[::-1]) == measure.search_code(codes, difference) == -3
 
 
 def test_offset_beyond_the_range_picks_the_end_code():
-    assert measure.nearest_code(*sweep(19 * STEP)) == 15
-    assert measure.nearest_code(*sweep(-19 * STEP)) == -16
+    assert measure.search_code(*sweep(19 * STEP)) == 15
+    assert measure.search_code(*sweep(-19 * STEP)) == -16
+
+
+def test_search_ends_on_the_nearest_normal_threshold():
+    for offset in numpy.arange(-12.05, 12.0, 0.1):
+        code = measure.search_code(*sweep(offset * STEP))
+        assert abs(offset - (code + 2)) <= 0.5
+
+
+def test_search_differs_from_the_half_high_null():
+    # 1.2 steps lies 0.3 step from code 0's half-high threshold, but the search ends on -1,
+    # whose normal threshold of 1 step is 0.2 step away
+    codes, difference = sweep(1.2 * STEP)
+    assert numpy.argmin(numpy.abs(difference)) - 16 == 0
+    assert measure.search_code(codes, difference) == -1
+
+
+def test_sweep_that_does_not_fall_fails():
+    codes, difference = sweep(STEP)
+    difference[20] = difference[18]
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.search_code(codes, difference)
+    with pytest.raises(MeasureError, match="does not fall"):
+        measure.search_code(codes, -difference)
 
 
 def test_gain_must_be_positive():
@@ -99,12 +122,12 @@ def test_missing_or_repeated_code_fails():
     repeated = codes.copy()
     repeated[3] = repeated[4]
     with pytest.raises(MeasureError, match="codes"):
-        measure.nearest_code(repeated, difference)
+        measure.search_code(repeated, difference)
 
 
 def test_case_folder():
     found = measure.trim(CASES / "trim_known", 70.0)
-    assert found["trim_code"] == 2
+    assert found["trim_code"] == 0
     assert found["residual_uv"] == pytest.approx(111, abs=0.01)
     assert found["offset_untrimmed_uv"] == pytest.approx(451, abs=0.01)
 
@@ -127,8 +150,8 @@ def test_deck_code_must_match_the_null(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "trim_known", folder)
     log = folder / "run.log"
-    log.write_text(log.read_text().replace("trim_code = 2.0", "trim_code = 3.0"))
-    with pytest.raises(MeasureError, match="not the null code 2"):
+    log.write_text(log.read_text().replace("trim_code = 0.0", "trim_code = 1.0"))
+    with pytest.raises(MeasureError, match="not the search's code 0"):
         measure.trim(folder, 70.0)
 
 

@@ -32,19 +32,31 @@ def check_gain(gain):
         raise MeasureError(f"the gain from the detector output is {gain:.4g}, not positive")
 
 
-def nearest_code(codes, difference):
-    """The code whose latch-input difference lies nearest zero."""
+def search_code(codes, difference):
+    """The code that the test-mode search ends on: the largest code whose half-lowered threshold lies below the offset.
+
+    difference is the latch-input difference with half high, which falls as the code rises; an offset below
+    every threshold gives the lowest code. In normal mode, with half low, that code's threshold is the one
+    nearest the offset.
+    """
     check_codes(codes)
-    return int(round(codes[int(numpy.argmin(numpy.abs(numpy.asarray(difference, float))))]))
+    order = numpy.argsort(numpy.asarray(codes, float))
+    codes = numpy.round(numpy.asarray(codes, float)[order]).astype(int)
+    difference = numpy.asarray(difference, float)[order]
+    if not numpy.all(numpy.diff(difference) < 0):
+        raise MeasureError("the latch-input difference does not fall at every code step, so no search ends on one code")
+    above = codes[difference > 0]
+    return int(above.max()) if len(above) else int(codes[0])
 
 
 def trim_figures(null_codes, null_difference, trimmed, untrimmed, gain):
-    """Code picked at 27 C, and the offsets after and before trim at the corner, in uV at the detector output.
+    """Code that the search ends on at 27 C, and the offsets after and before trim at the corner, in uV at the detector output.
 
-    trimmed and untrimmed are the latch-input differences at the corner temperature, at the picked code and at the code of zero threshold.
+    null_difference is the 27 C sweep with half high. trimmed and untrimmed are the latch-input differences at the
+    corner temperature with half low, at that code and at code -2, whose threshold is zero.
     """
     check_gain(gain)
-    return {"trim_code": nearest_code(null_codes, null_difference),
+    return {"trim_code": search_code(null_codes, null_difference),
             "residual_uv": abs(trimmed) / gain * 1e6,
             "offset_untrimmed_uv": abs(untrimmed) / gain * 1e6}
 
@@ -74,7 +86,7 @@ def trim(folder, corner_temp):
     check_temperature([log["temp_trim"], log["temp_zero"]], corner_temp, "the corner run")
     found = trim_figures(null["v-sweep"], null["vdiff"], log["vdiff_trim"], log["vdiff_zero"], log["gain_ac"])
     if found["trim_code"] != round(log["trim_code"]):
-        raise MeasureError(f"the deck took code {log['trim_code']:g} at the corner, not the null code {found['trim_code']}")
+        raise MeasureError(f"the deck took code {log['trim_code']:g} at the corner, not the search's code {found['trim_code']}")
     return found
 
 

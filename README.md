@@ -55,6 +55,8 @@ Every figure below comes from the whole sign-off run of commit e0a761d (`signoff
 | logic_route: routing violations | 0 | 0 | | | flow, routed layout |
 | logic_power: flow estimate at typical, 1.8 V and 27 C | at most 2 uW | 1.87 | | | flow, routed layout |
 
+After that run the trim bench was changed to do what the receiver does: it ends on the code that the test-mode search ends on, the largest whose half-lowered threshold lies below the offset, and reads the offsets after and before trim with half low, where the run of e0a761d took the code nearest zero with half high and read both with half high. At tt alone (`signoff sim signoff/bulrush.toml trim --corner tt`, 16 samples at 0 and 70 C) residual_offset is then at most 114.4 uV and offset_untrimmed 18 to 1027 uV; the other corners of the changed bench run in the next whole sign-off run.
+
 The stretch row sensitivity_42dbm is missed: about 1e-3 is reached near -41 dBm at tt (doc/datasheet_sensitivity.png). The rows with samples (dac_lsb) run them at tt, as the locked limits set. At tt the slice bench found the null at code -2, sliced at code 1, and measured a gain of 52.6 from the detector output to the latch input and a noise estimate of 109 uV rms there over 1 kHz to 1 GHz (102 uV at ss_cold and 119 uV at ff_hot). The kQ tool gives 40.0 mV peak differential at the gates at nominal and 36.4 mV in its worst case over the MIM corners of the kit, gate load at 10% and k_couple of -0.05, 0 and 0.05, with S11 of -11.3 dB at nominal (`python3 -m bulrush.kq choose`); with the drawn detector's wiring the model bench's transistor burst reads 37.0 mV at tt, which signoff/pending records. The start-up injection leaves the vb stack and the DAC units above their level for a while, and they return within 10% of their operating points 29 to 35 us after the ramp (t_settle_us of the startup bench), which signoff/pending records.
 
 Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. The range rows force an offset of plus and minus 2.2 mV at the detector output (3.6 sigma of the trim samples) on the nominal die. The same pattern at -10 dBm, with the clock-to-bit phase stepped by 0.1 us at ss_cold, is run among the crossings (doc/crossings.rst) and not in CI, because one such run takes about 45 minutes of a core: it gives no bit error at any phase and a '0' margin of 4.7 sigma at the worst phase, with the bits 0.4 us late.
