@@ -60,11 +60,11 @@ datasheet:
 # the trim offsets are 0.2, 0.5 and 0.8 of the model's 173 uV step, and 0.61 mV of either sign
 LOGIC_DIR = $(or $(SIGNOFF_DIR),build/logic)
 LOGIC_RUNS = trim_low trim_tie trim_high trim_negative wake
-trim_low_args = +offset_uv=34.6 +noise_uv=0 +direct
-trim_tie_args = +offset_uv=86.5 +noise_uv=0
-trim_high_args = +offset_uv=138.4 +noise_uv=0
-trim_negative_args = +offset_uv=-610 +noise_uv=0
-wake_args = +offset_uv=610 +noise_uv=0 +patterns
+trim_low_args = +offset_uv=34.6 +noise_low_uv=0 +noise_high_uv=0 +direct
+trim_tie_args = +offset_uv=86.5 +noise_low_uv=0 +noise_high_uv=0
+trim_high_args = +offset_uv=138.4 +noise_low_uv=0 +noise_high_uv=0
+trim_negative_args = +offset_uv=-610 +noise_low_uv=0 +noise_high_uv=0
+wake_args = +offset_uv=610 +noise_low_uv=0 +noise_high_uv=0 +patterns
 
 logic:
 	@mkdir -p $(LOGIC_DIR)

@@ -65,6 +65,9 @@ wrdata chain.txt det_re det_im amp1_re amp1_im amp2_re amp2_im
 noise v(xrx.amp2p, xrx.amp2n) iprobep dec 10 1k 1g
 let noise_out = onoise_total
 print noise_out
+* the spectrum's plot is the one before the totals, and its number depends on the analyses above
+setplot previous
+wrdata noise.txt onoise_spectrum
 
 * code staircase and step, each segment read 10 ns before its end
 * a transient in place of a dc sweep, because each code flip in a dc sweep costs a gmin-stepping solve

@@ -30,7 +30,10 @@ module bw_rx_model (
   real latch_delay_ns = 2.0;
   real offset_uv = 0.0;
   real offset_v = 0.0;
-  real noise_uv = 108.8;          // .noise estimate referred to the detector output
+  // .noise estimate referred to the detector output, split at the trim search's decision window
+  real noise_low_uv = 25.4;
+  real noise_high_uv = 105.8;
+  int low_band_clocks = 19;
   integer seed = 1;
 
   // gate voltage over the band, peak differential per volt of matched port peak
@@ -62,6 +65,8 @@ module bw_rx_model (
   real held_gate = 0.0;
   real held_threshold = 0.0;
   real decision_noise_v = 0.0;
+  real low_noise_v = 0.0;
+  int low_band_count = 0;
 
   // parameter file
   task automatic read_params(input string path);
@@ -100,7 +105,9 @@ module bw_rx_model (
           "dac_midscale":     dac_midscale = value;
           "half_shift":       half_shift = value;
           "latch_delay_ns":   latch_delay_ns = value;
-          "noise_uv":         noise_uv = value;
+          "noise_low_uv":     noise_low_uv = value;
+          "noise_high_uv":    noise_high_uv = value;
+          "low_band_clocks":  low_band_clocks = int'(value);
           default: $fatal(1, "bw_rx_model: %s line %0d: unknown parameter %0s", path, line_number, name);
         endcase
       end
@@ -117,11 +124,12 @@ module bw_rx_model (
     default_gate_table();
     if ($value$plusargs("params=%s", path)) read_params(path);
     if ($value$plusargs("offset_uv=%f", value)) offset_uv = value;
-    if ($value$plusargs("noise_uv=%f", value)) noise_uv = value;
+    if ($value$plusargs("noise_low_uv=%f", value)) noise_low_uv = value;
+    if ($value$plusargs("noise_high_uv=%f", value)) noise_high_uv = value;
     if ($value$plusargs("step_ns=%f", value)) step_ns = value;
     void'($value$plusargs("seed=%d", seed));
-    if (noise_uv < 0.0 || step_ns <= 0.0 || detector_pole_hz <= 0.0 || stage1_pole_hz <= 0.0 || stage2_pole_hz <= 0.0)
-      $fatal(1, "bw_rx_model: a noise, time step or pole is not positive");
+    if (noise_low_uv < 0.0 || noise_high_uv < 0.0 || low_band_clocks < 1 || step_ns <= 0.0 || detector_pole_hz <= 0.0 || stage1_pole_hz <= 0.0 || stage2_pole_hz <= 0.0)
+      $fatal(1, "bw_rx_model: a noise, time step, pole or low-band window is not positive");
   end
 
   // gate voltage, linear between table points
@@ -209,10 +217,19 @@ module bw_rx_model (
     offset_v = offset_uv * 1.0e-6;
   end
 
-  // the noise estimate is drawn once a decision and referred to the latch input
+  // noise at the latch input, the high band drawn at every decision and the low band held for low_band_clocks
+  // decisions, so that the votes of one window share it
+  // the first hold has a random length, so the holds fall anywhere against the search's windows
+  initial begin
+    #0;
+    if (noise_low_uv > 0.0) low_band_count = $dist_uniform(seed, 0, low_band_clocks - 1);
+  end
+
   always @(posedge clk) begin
     advance();
-    decision_noise_v = (noise_uv > 0.0) ? $dist_normal(seed, 0, 1000000) * 1.0e-12 * noise_uv : 0.0;
+    if (low_band_count == 0) low_noise_v = (noise_low_uv > 0.0) ? $dist_normal(seed, 0, 1000000) * 1.0e-12 * noise_low_uv : 0.0;
+    low_band_count = (low_band_count + 1) % low_band_clocks;
+    decision_noise_v = low_noise_v + ((noise_high_uv > 0.0) ? $dist_normal(seed, 0, 1000000) * 1.0e-12 * noise_high_uv : 0.0);
     dout <= #(latch_delay_ns) (stage2_v + decision_noise_v * stage1_gain * stage2_gain > 0.0);
   end
 

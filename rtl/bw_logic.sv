@@ -13,14 +13,19 @@ module bw_logic (
   output logic        test_valid
 );
 
-  // the first window waits longer, since half and the trial code step together on entry
-  // nine votes a decision, because the noise at the latch is about two thirds of a step rms
-  localparam int FIRST_WINDOW = 16;
-  localparam int WINDOW = 12;
-  localparam int VOTES = 9;
+  // The search holds its first trial code for READY clocks, because the start-up leaves the bias lines above
+  // their level for a while after power-up.
+  // Four coarse steps of 8, 4, 2 and 1 codes take few votes, because a redundant step of one code takes back
+  // a miss. That step and the final choice between the code and the one below set the residual, so they
+  // take most of the votes.
+  localparam int READY = 32;
+  localparam int COARSE_VOTES = 3;
+  localparam int FINE_VOTES = 15;
+  localparam int FINAL_VOTES = 19;
+  localparam int LATENCY = 3;
   localparam int REARM = 32;
 
-  typedef enum logic [1:0] {IDLE, SEARCH, SHIFT, DONE} state_t;
+  typedef enum logic [2:0] {IDLE, WAIT, SEARCH, SHIFT, DONE} state_t;
 
   // synchronisers and the sample before
   logic dout_meta, dout_sync, dout_last;
@@ -49,24 +54,40 @@ module bw_logic (
   assign level_sum = $signed({null_code[4], null_code}) + $signed({2'b00, slice_level});
   assign normal_code = (level_sum > 6'sd15) ? 5'b01111 : level_sum[4:0];
 
-  // trim search on the offset-binary code, c = trial - 16
+  // trim search on a signed trial code, which the redundant step can carry one code past either end
   state_t state;
-  logic [4:0] trial;
-  logic [2:0] bit_index;
-  logic [3:0] timer;
-  logic [3:0] ones;
+  logic signed [5:0] trial;
+  logic [2:0] step;
+  logic [4:0] timer;
+  logic [4:0] ones;
 
-  logic [3:0] window_end;
+  logic [4:0] votes, window_end;
+  logic signed [5:0] weight;
   logic sampling, deciding, keep;
-  logic [3:0] ones_now;
+  logic [4:0] ones_now;
   logic [4:0] trial_code;
 
-  assign window_end = (bit_index == 3'd4) ? 4'(FIRST_WINDOW - 1) : 4'(WINDOW - 1);
-  assign sampling = (state == SEARCH) && (timer > window_end - 4'(VOTES));
+  always_comb begin
+    case (step)
+      3'd0: weight = 6'sd8;
+      3'd1: weight = 6'sd4;
+      3'd2: weight = 6'sd2;
+      default: weight = 6'sd1;
+    endcase
+    case (step)
+      3'd4: votes = 5'(FINE_VOTES);
+      3'd5: votes = 5'(FINAL_VOTES);
+      default: votes = 5'(COARSE_VOTES);
+    endcase
+  end
+
+  // the first vote is the latch's decision one clock after the code moved, delivered LATENCY clocks later
+  assign window_end = votes + 5'(LATENCY - 1);
+  assign sampling = (state == SEARCH) && (timer >= 5'(LATENCY));
   assign deciding = (state == SEARCH) && (timer == window_end);
-  assign ones_now = ones + {3'b000, sampling & dout_sync};
-  assign keep = ones_now >= 4'(VOTES / 2 + 1);
-  assign trial_code = {~trial[4], trial[3:0]};
+  assign ones_now = ones + {4'b0000, sampling & dout_sync};
+  assign keep = ones_now > (votes >> 1);
+  assign trial_code = (trial > 6'sd15) ? 5'b01111 : (trial < -6'sd16) ? 5'b10000 : trial[4:0];
 
   // the sequencer and the re-arm count rest while listening, so they share one gated clock
   logic rest_clk, waking;
@@ -80,19 +101,19 @@ module bw_logic (
   always_ff @(posedge rest_clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
-      trial <= 5'b10000;
-      bit_index <= 3'd4;
-      timer <= 4'd0;
-      ones <= 4'd0;
+      trial <= 6'sd0;
+      step <= 3'd0;
+      timer <= 5'd0;
+      ones <= 5'd0;
       half <= 1'b0;
       test_out <= 1'b0;
       test_valid <= 1'b0;
     end else if (!test_sync) begin
       state <= IDLE;
-      trial <= 5'b10000;
-      bit_index <= 3'd4;
-      timer <= 4'd0;
-      ones <= 4'd0;
+      trial <= 6'sd0;
+      step <= 3'd0;
+      timer <= 5'd0;
+      ones <= 5'd0;
       half <= 1'b0;
       test_out <= 1'b0;
       test_valid <= 1'b0;
@@ -100,24 +121,31 @@ module bw_logic (
       half <= 1'b1;
       case (state)
         IDLE: begin
-          state <= SEARCH;
-          trial <= 5'b10000;
-          bit_index <= 3'd4;
-          timer <= 4'd0;
-          ones <= 4'd0;
+          state <= WAIT;
+          timer <= 5'd0;
+        end
+
+        WAIT: begin
+          timer <= timer + 5'd1;
+          if (timer == 5'(READY - 1)) begin
+            state <= SEARCH;
+            timer <= 5'd0;
+            ones <= 5'd0;
+          end
         end
 
         SEARCH: begin
           ones <= ones_now;
-          timer <= timer + 4'd1;
+          timer <= timer + 5'd1;
           if (deciding) begin
-            trial[bit_index] <= keep;
-            ones <= 4'd0;
-            timer <= 4'd0;
-            if (bit_index == 3'd0) state <= SHIFT;
-            else begin
-              trial[bit_index - 3'd1] <= 1'b1;
-              bit_index <= bit_index - 3'd1;
+            ones <= 5'd0;
+            timer <= 5'd0;
+            step <= step + 3'd1;
+            if (step == 3'd5) begin
+              if (!keep) trial <= trial - 6'sd1;
+              state <= SHIFT;
+            end else begin
+              trial <= keep ? trial + weight : trial - weight;
             end
           end
         end
@@ -126,14 +154,16 @@ module bw_logic (
         SHIFT: begin
           test_valid <= 1'b1;
           test_out <= trial_code[3'd4 - timer[2:0]];
-          timer <= timer + 4'd1;
-          if (timer == 4'd4) state <= DONE;
+          timer <= timer + 5'd1;
+          if (timer == 5'd4) state <= DONE;
         end
 
         DONE: begin
           test_valid <= 1'b0;
           test_out <= 1'b0;
         end
+
+        default: state <= IDLE;
       endcase
     end
   end
@@ -180,6 +210,7 @@ module bw_logic (
   end
 
   // re-arm count, on the resting clock
+  // test mode also loads it, because the bit register still holds test-mode decisions when test_en falls
   logic [4:0] blank;
 
   assign match = bit_due && (blank == 5'd0) && !test_sync && ({bits, dout_last} == pattern);
@@ -191,7 +222,7 @@ module bw_logic (
       wake <= 1'b0;
     end else begin
       wake <= match;
-      if (match) blank <= 5'(REARM - 1);
+      if (match || test_sync) blank <= 5'(REARM - 1);
       else if (blank != 5'd0) blank <= blank - 5'd1;
     end
   end

@@ -236,9 +236,9 @@ module tb_logic;
     run_trim(code, read);
     #1;
     offset_steps = receiver.offset_uv / receiver.dac_step_uv;
-    $display("die: offset %.1f uV, %.3f step of %.1f uV, noise %.0f uV (0 is off), seed %0d", receiver.offset_uv,
-             offset_steps, receiver.dac_step_uv, receiver.noise_uv, receiver.seed);
-    if (receiver.noise_uv == 0.0) check_nearest(code, offset_steps);
+    $display("die: offset %.1f uV, %.3f step of %.1f uV, noise %.0f and %.0f uV (0 is off), seed %0d", receiver.offset_uv,
+             offset_steps, receiver.dac_step_uv, receiver.noise_low_uv, receiver.noise_high_uv, receiver.seed);
+    if (receiver.noise_low_uv == 0.0 && receiver.noise_high_uv == 0.0) check_nearest(code, offset_steps);
     else $display("trim: code %0d, not judged with noise on", code);
 
     if ($test$plusargs("patterns")) begin

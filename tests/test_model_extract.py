@@ -1,10 +1,12 @@
+import math
 import re
 from pathlib import Path
 
 import numpy
 import pytest
 
-from bulrush.measure.wrdata import MeasureError
+from bulrush.measure.wrdata import MeasureError, read
+from bulrush import rtl
 from bulrush.model import bench, decks, extract
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -146,6 +148,74 @@ def test_deck_segments_match_the_extraction():
     assert levels("vstep") == [step for _, _, step in extract.SEGMENTS]
 
 
+# noise bands
+
+NOISE_FREQUENCY = numpy.logspace(3, 9, 61)
+
+
+def flicker_and_white(corner=20e3, white=3e-6):
+    """Output density of white noise with a 1/f corner, whose band integrals are known in closed form."""
+    return white * numpy.sqrt(1 + corner / NOISE_FREQUENCY)
+
+
+def flicker_and_white_power(low, high, corner=20e3, white=3e-6):
+    return white ** 2 * ((high - low) + corner * math.log(high / low))
+
+
+def test_bands_split_white_and_flicker_at_the_window():
+    density = flicker_and_white()
+    total = math.sqrt(flicker_and_white_power(1e3, 1e9))
+    found = extract.noise_bands(NOISE_FREQUENCY, density, 105e3, total, 50.0)
+    low = math.sqrt(flicker_and_white_power(1e3, 105e3)) / 50.0 * 1e6
+    high = math.sqrt(flicker_and_white_power(105e3, 1e9)) / 50.0 * 1e6
+    assert found["noise_low_uv"] == pytest.approx(low, rel=2e-3)
+    assert found["noise_high_uv"] == pytest.approx(high, rel=2e-3)
+    assert found["noise_uv"] == pytest.approx(total / 50.0 * 1e6, rel=1e-9)
+
+
+def test_bands_follow_the_split_and_are_not_swapped():
+    density = flicker_and_white(corner=1e6)
+    total = math.sqrt(flicker_and_white_power(1e3, 1e9, corner=1e6))
+    narrow = extract.noise_bands(NOISE_FREQUENCY, density, 50e3, total, 1.0)
+    wide = extract.noise_bands(NOISE_FREQUENCY, density, 200e3, total, 1.0)
+    assert narrow["noise_low_uv"] < wide["noise_low_uv"] < wide["noise_high_uv"] < narrow["noise_high_uv"]
+    assert narrow["noise_low_uv"] ** 2 + narrow["noise_high_uv"] ** 2 == pytest.approx(total ** 2 * 1e12, rel=1e-3)
+
+
+def test_bands_that_miss_the_total_fail():
+    density = flicker_and_white()
+    total = math.sqrt(flicker_and_white_power(1e3, 1e9))
+    with pytest.raises(MeasureError, match="integrates to"):
+        extract.noise_bands(NOISE_FREQUENCY, density * math.sqrt(2), 105e3, total, 50.0)
+
+
+def test_garbled_noise_spectrum_fails(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text(" frequency onoise_spectrum\n1e3 2e-6\n1.26e3 nan\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        read(path, needed=["frequency", "onoise_spectrum"])
+    with pytest.raises(MeasureError, match="no such table"):
+        read(tmp_path / "absent.txt", needed=["frequency", "onoise_spectrum"])
+    with pytest.raises(MeasureError, match="not positive"):
+        extract.noise_bands(NOISE_FREQUENCY, -flicker_and_white(), 105e3, 1e-3, 50.0)
+    with pytest.raises(MeasureError, match="do not rise"):
+        extract.noise_bands(NOISE_FREQUENCY[::-1], flicker_and_white(), 105e3, 1e-3, 50.0)
+    with pytest.raises(MeasureError, match="outside the spectrum"):
+        extract.noise_bands(NOISE_FREQUENCY, flicker_and_white(), 500.0, 1e-3, 50.0)
+
+
+def test_decision_window_comes_from_the_logic(tmp_path):
+    assert rtl.localparam("FINAL_VOTES") > rtl.localparam("FINE_VOTES") > 0
+    path = tmp_path / "logic.sv"
+    path.write_text("module m;\n  localparam int FINE_VOTES = 15;\n  localparam int FINE_VOTES = 17;\nendmodule\n")
+    with pytest.raises(MeasureError, match="FINAL_VOTES"):
+        rtl.localparam("FINAL_VOTES", path)
+    with pytest.raises(MeasureError, match="FINE_VOTES"):
+        rtl.localparam("FINE_VOTES", path)
+    with pytest.raises(MeasureError, match="no such file"):
+        rtl.localparam("FINAL_VOTES", tmp_path / "absent.sv")
+
+
 # offsets, tables and trim statistics
 
 def test_offset_spread_and_largest_in_either_order():
@@ -170,6 +240,7 @@ def test_trim_residuals_and_worst_in_either_order():
         assert found["figures"]["trim_code_min"] == -7
         assert found["figures"]["trim_code_max"] == 1
         assert found["figures"]["trim_not_nearest"] == 1
+        assert found["figures"]["trim_off_fraction"] == pytest.approx(1 / 3)
 
 
 def test_gate_table_must_rise():
@@ -210,8 +281,8 @@ def test_written_params_hold_every_name(tmp_path):
     lines = (tmp_path / "params.txt").read_text().splitlines()
     assert lines[0] == "# test"
     assert [line.split()[0] for line in lines[1:len(extract.NAMES) + 1]] == list(extract.NAMES)
-    del params["noise_uv"]
-    with pytest.raises(MeasureError, match="noise_uv"):
+    del params["noise_low_uv"]
+    with pytest.raises(MeasureError, match="noise_low_uv"):
         extract.write_params(tmp_path / "params.txt", params, [], "test")
 
 

@@ -31,7 +31,7 @@ def decisions(output):
 
 def test_threshold_is_code_plus_two_steps_and_half_lowers_it(vvp):
     # 470 uV lies between the thresholds of codes 2 and 3 (400 and 500 uV), and above 3 with half high (450 uV)
-    found = decisions(run(vvp, f"+params={KNOWN}", "+offset_uv=470", "+noise_uv=0").stdout)
+    found = decisions(run(vvp, f"+params={KNOWN}", "+offset_uv=470", "+noise_low_uv=0", "+noise_high_uv=0").stdout)
     assert len(found) == 64
     assert [found[(code, 0)] for code in range(-16, 16)] == [1] * 19 + [0] * 13
     assert [found[(code, 1)] for code in range(-16, 16)] == [1] * 20 + [0] * 12
@@ -39,12 +39,12 @@ def test_threshold_is_code_plus_two_steps_and_half_lowers_it(vvp):
 
 def test_negative_offset_moves_the_flip_down(vvp):
     # -330 uV lies between the thresholds of codes -6 and -5 (-400 and -300 uV)
-    found = decisions(run(vvp, f"+params={KNOWN}", "+offset_uv=-330", "+noise_uv=0").stdout)
+    found = decisions(run(vvp, f"+params={KNOWN}", "+offset_uv=-330", "+noise_low_uv=0", "+noise_high_uv=0").stdout)
     assert [found[(code, 0)] for code in range(-16, 16)] == [1] * 11 + [0] * 21
 
 
 def test_step_is_the_square_law_through_both_gains(vvp):
-    output = run(vvp, f"+params={KNOWN}", "+offset_uv=0", "+noise_uv=0").stdout
+    output = run(vvp, f"+params={KNOWN}", "+offset_uv=0", "+noise_low_uv=0", "+noise_high_uv=0").stdout
     before = float(re.search(r"^latch_before_uv (\S+)$", output, re.M)[1])
     after = float(re.search(r"^latch_after_uv (\S+)$", output, re.M)[1])
     port_peak = math.sqrt(2 * 50 * 1e-3 * 10 ** (-38 / 10))
@@ -67,3 +67,30 @@ def test_garbled_params_fail(vvp):
 def test_missing_params_fail(vvp, tmp_path):
     result = run(vvp, f"+params={tmp_path / 'none.txt'}")
     assert result.returncode != 0 and "cannot open" in result.stdout + result.stderr
+
+
+def flips(output):
+    """Clock indices at which the decision differs from the one before."""
+    values = [int(value) for _, value in re.findall(r"^sign (\d+) (\d)$", output, re.M)]
+    assert len(values) == 2000
+    return [k for k in range(1, len(values)) if values[k] != values[k - 1]]
+
+
+def test_low_band_holds_for_its_window(vvp):
+    # on the threshold with the high band off, the decision can change only where a new low-band value is drawn
+    changes = flips(run(vvp, f"+params={KNOWN}", "+flips", "+noise_high_uv=0", "+seed=5").stdout)
+    assert len(changes) > 40
+    assert len({k % 10 for k in changes}) == 1
+
+
+def test_high_band_is_drawn_at_every_clock(vvp):
+    changes = flips(run(vvp, f"+params={KNOWN}", "+flips", "+noise_low_uv=0", "+seed=5").stdout)
+    assert len(changes) > 800
+    assert len({k % 10 for k in changes}) == 10
+
+
+def test_low_band_window_must_be_positive(vvp, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text(KNOWN.read_text().replace("low_band_clocks 10", "low_band_clocks 0"))
+    result = run(vvp, f"+params={params}")
+    assert result.returncode != 0 and "low-band window" in result.stdout + result.stderr

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+from bulrush import rtl
 from bulrush.measure import trim_mode as measure
 from bulrush.measure.wrdata import MeasureError
 
@@ -17,6 +18,8 @@ RESISTANCE = 22e3
 GAIN = 52.0
 STEP = 173e-6
 TEST_ENTRY, TEST_EXIT = 2, 78
+# half rises three periods after test_en, and the first step of three votes moves the DAC six periods after the wait
+FIRST_MOVE = TEST_ENTRY + 3 + rtl.localparam("READY") + 6
 
 
 def code_bits(code):
@@ -37,7 +40,8 @@ def record(shift_bits, decisions, forces, units, half=None, glitch_at=None):
     out[first:first + len(shift_bits)] = shift_bits
     enable = numpy.zeros(periods, int)
     enable[TEST_ENTRY:TEST_EXIT] = 1
-    half = numpy.where(numpy.arange(periods) < TEST_EXIT + 3, 1, 0) if half is None else numpy.asarray(half)
+    if half is None:
+        half = numpy.where((numpy.arange(periods) >= TEST_ENTRY + 3) & (numpy.arange(periods) < TEST_EXIT + 3), 1, 0)
     logic = {"v(half)": VDD * half, "units": numpy.asarray(units, float), "v(test_out)": VDD * out,
              "v(test_valid)": VDD * valid, "v(test_en)": VDD * enable}
 
@@ -82,8 +86,14 @@ def search_record(offset_steps, latch_steps=0.0, periods=110, glitch_at=None):
     # the decision at edge k sees the code set on the falling edge of period k - 1
     seen = numpy.concatenate([[0.0], forces[:-1]])
     decisions = (seen * LSB * RESISTANCE > threshold).astype(int)
-    units = numpy.where(numpy.arange(periods) < TEST_EXIT + 3, 16.0, code + 16.0)
+    units = search_units(code, periods)
     return record(code_bits(code), decisions, forces, units, glitch_at=glitch_at), code, threshold
+
+
+def search_units(code, periods, first_move=FIRST_MOVE):
+    """DAC units: code 0 until the search's first step, then a trial code until the stored code in normal mode."""
+    period = numpy.arange(periods)
+    return numpy.where(period < first_move, 16.0, numpy.where(period < TEST_EXIT + 3, 24.0, code + 16.0))
 
 
 def write_folder(folder, offset_steps, latch_steps=0.0, transient=None):
@@ -186,6 +196,20 @@ def test_glitch_before_the_edge_fails(tmp_path):
     transient = search_record(0.4, periods=110, glitch_at=30)
     folder, _, _ = write_folder(tmp_path, offset_steps=0.4, transient=transient)
     with pytest.raises(MeasureError, match="before the clock edge"):
+        measure.figures(folder)
+
+
+def test_ready_wait_is_counted_from_half(tmp_path):
+    folder, _, _ = write_folder(tmp_path, offset_steps=2.3)
+    assert measure.figures(folder)["first_move_clocks"] == FIRST_MOVE - TEST_ENTRY - 3
+
+
+def test_search_inside_the_ready_wait_fails(tmp_path):
+    (time, columns), code, threshold = search_record(2.3)
+    early = search_units(code, len(columns["units"]) // 9, first_move=FIRST_MOVE - 10)
+    transient = record(code_bits(code), numpy.zeros(len(early), int), numpy.zeros(len(early)), early)
+    folder, _, _ = write_folder(tmp_path, offset_steps=2.3, transient=(transient, code, threshold))
+    with pytest.raises(MeasureError, match="within the ready wait"):
         measure.figures(folder)
 
 

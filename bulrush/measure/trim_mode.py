@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy
 
+from .. import rtl
 from .log import report, scalars
 from .slice import null_code
 from .wrdata import MeasureError, read
@@ -116,6 +117,19 @@ def normal_mode_start(time, test_en, half, edges, vdd):
     return start
 
 
+def first_move(time, half, units, edges, vdd):
+    """Rising clock edges from half's rise in test mode to the first move of the DAC units, which ends the ready wait."""
+    time, units = numpy.asarray(time, float), numpy.asarray(units, float)
+    rises = rising_edges(time, half, vdd)
+    if len(rises) != 1:
+        raise MeasureError(f"half rises {len(rises)} times, not once")
+    after = time >= rises[0]
+    moved = numpy.flatnonzero(after & (numpy.abs(units - numpy.interp(rises[0], time, units)) > 0.5))
+    if len(moved) == 0:
+        raise MeasureError("the DAC units never move in test mode")
+    return int(numpy.count_nonzero((edges > rises[0]) & (edges < time[moved[0]])))
+
+
 def dac_code(time, units, start):
     """The DAC code from start to the end of the run, from the units switched on; it must hold still."""
     time, units = numpy.asarray(time, float), numpy.asarray(units, float)
@@ -213,8 +227,9 @@ def same_die(static, transient):
                                "so the two decks did not draw the same die")
 
 
-def figures(folder):
+def figures(folder, ready=None):
     folder = Path(folder)
+    ready = rtl.localparam("READY") if ready is None else ready
     check_log(folder / "static.log")
     check_log(folder / "tran.log")
     static_log = scalars(folder / "static.log", ["die_det", "die_amp1", "die_amp2", "static_temp", "static_code"])
@@ -237,6 +252,9 @@ def figures(folder):
     check_held(time, tran["v(clk)"], tran["v(dout)"], vdd)
     shifted = shifted_code(time, tran["v(clk)"], tran["v(test_out)"], tran["v(test_valid)"], vdd)
     edges = rising_edges(time, tran["v(clk)"], vdd)
+    wait = first_move(time, tran["v(half)"], tran["units"], edges, vdd)
+    if wait < ready:
+        raise MeasureError(f"the search moved the DAC {wait} clocks after half rose, within the ready wait of {ready}")
     start = normal_mode_start(time, tran["v(test_en)"], tran["v(half)"], edges, vdd)
     stored = dac_code(time, tran["units"], start)
     if stored != shifted:
@@ -249,7 +267,7 @@ def figures(folder):
             "residual_uv": abs(residual) * 1e6, "residual_signed_uv": residual * 1e6,
             "residual_steps": residual / step, "step_uv": step * 1e6, "gain": gain,
             "force_step_uv": (offset(transient_log["force_gain"]) - offset(-transient_log["force_gain"])) / 2 * 1e6,
-            "decisions": len(pairs)}
+            "decisions": len(pairs), "first_move_clocks": wait}
 
 
 def run_deck(template, output, header, netlist, root, folder):

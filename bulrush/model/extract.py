@@ -16,7 +16,10 @@ SEGMENTS = ((-2, 0, 0), (-12, 0, 0), (-6, 0, 0), (0, 0, 0), (2, 0, 0), (6, 0, 0)
             (-2, 1, 0), (0, 1, 0), (-2, 0, 1))
 
 NAMES = ("detector_gain", "detector_pole_hz", "stage1_gain", "stage1_pole_hz", "stage2_gain", "stage2_pole_hz",
-         "dac_step_uv", "dac_midscale", "half_shift", "noise_uv")
+         "dac_step_uv", "dac_midscale", "half_shift", "noise_low_uv", "noise_high_uv", "low_band_clocks")
+
+# the bands must add up to ngspice's own integral
+NOISE_TOTAL_TOLERANCE = 0.01
 
 
 def bandwidth(frequency, response):
@@ -131,6 +134,43 @@ def dac(time, difference, detector, gain):
             "chain_step_gain": (latch[steps[0]] - latch[0]) / rise}
 
 
+def band_power(frequency, density):
+    """Integral of density squared, taken as a power law between points, as ngspice integrates its .noise."""
+    frequency = numpy.asarray(frequency, float)
+    power = numpy.asarray(density, float) ** 2
+    ratio = frequency[1:] / frequency[:-1]
+    slope = numpy.log(power[1:] / power[:-1]) / numpy.log(ratio)
+    flat = numpy.abs(slope + 1) < 1e-9
+    exponent = numpy.where(flat, 1.0, slope + 1)
+    pieces = numpy.where(flat, power[:-1] * frequency[:-1] * numpy.log(ratio),
+                         power[:-1] * frequency[:-1] * (ratio ** exponent - 1) / exponent)
+    return float(numpy.sum(pieces))
+
+
+def noise_bands(frequency, density, split_hz, total, gain):
+    """rms noise below and above split_hz, in uV at the detector output, from the output spectrum in V/sqrt(Hz)."""
+    frequency = numpy.asarray(frequency, float)
+    density = numpy.asarray(density, float)
+    if len(frequency) < 3 or len(frequency) != len(density):
+        raise MeasureError("the noise spectrum needs three or more points, one a frequency")
+    if numpy.any(numpy.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the frequencies of the noise spectrum do not rise from above zero")
+    if numpy.any(density <= 0):
+        raise MeasureError("the noise spectrum holds a density that is not positive")
+    if not frequency[0] < split_hz < frequency[-1]:
+        raise MeasureError(f"the split at {split_hz:.4g} Hz lies outside the spectrum, {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    if not gain > 0:
+        raise MeasureError(f"the gain to the latch input is {gain:.4g}, not positive")
+    below = frequency < split_hz
+    at_split = math.exp(numpy.interp(math.log(split_hz), numpy.log(frequency), numpy.log(density)))
+    low = band_power(numpy.append(frequency[below], split_hz), numpy.append(density[below], at_split))
+    high = band_power(numpy.insert(frequency[~below], 0, split_hz), numpy.insert(density[~below], 0, at_split))
+    if abs(math.sqrt(low + high) - total) > NOISE_TOTAL_TOLERANCE * total:
+        raise MeasureError(f"the spectrum integrates to {math.sqrt(low + high) * 1e6:.4g} uV rms, where ngspice gives {total * 1e6:.4g} uV")
+    return {"noise_low_uv": math.sqrt(low) / gain * 1e6, "noise_high_uv": math.sqrt(high) / gain * 1e6,
+            "noise_uv": total / gain * 1e6, "noise_split_hz": split_hz}
+
+
 def gate_table(frequency, gain):
     frequency = numpy.asarray(frequency, float)
     gain = numpy.asarray(gain, float)
@@ -181,4 +221,5 @@ def trim_statistics(step_uv, dies):
             "figures": {"trim_dies": len(dies), "trim_code_min": int(codes.min()), "trim_code_max": int(codes.max()),
                         "trim_residual_max_uv": float(numpy.max(numpy.abs(residuals))),
                         "trim_residual_sigma_uv": float(residuals.std()),
-                        "trim_not_nearest": int(numpy.count_nonzero(codes != nearest))}}
+                        "trim_not_nearest": int(numpy.count_nonzero(codes != nearest)),
+                        "trim_off_fraction": float(numpy.count_nonzero(codes != nearest)) / len(dies)}}

@@ -26,14 +26,28 @@ module model_threshold_bench;
     #10 $display("decision %0d %0d %0d", code, half_on, dout);
   endtask
 
+  // with +flips the offset sits on the threshold of code 0, and every decision is the sign of the noise
+  task automatic noise_signs();
+    therm = 31'h7fffffff >> 15;
+    half = 1'b0;
+    receiver.offset_uv = receiver.dac_step_uv * receiver.dac_midscale;
+    repeat (20) @(posedge clk);
+    for (int k = 0; k < 2000; k++) begin
+      @(posedge clk);
+      #10 $display("sign %0d %0d", k, dout);
+    end
+    $finish;
+  endtask
+
   initial begin
+    if ($test$plusargs("flips")) noise_signs();
     for (int code = -16; code <= 15; code++) decide(code, 1'b0);
     for (int code = -16; code <= 15; code++) decide(code, 1'b1);
 
     // share of ones with the offset one noise sigma above the threshold of code 0
     therm = 31'h7fffffff >> 15;
     half = 1'b0;
-    receiver.offset_uv = receiver.dac_step_uv * receiver.dac_midscale + receiver.noise_uv;
+    receiver.offset_uv = receiver.dac_step_uv * receiver.dac_midscale + $sqrt(receiver.noise_low_uv ** 2 + receiver.noise_high_uv ** 2);
     repeat (20) @(posedge clk);
     ones = 0;
     repeat (4000) begin
