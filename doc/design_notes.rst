@@ -274,6 +274,36 @@ Trim decisions under noise
    gives 191 dies off the nearest and 207 uV at tt (model bench). The rest
    stands in signoff/pending.
 
+Trim noise shared by the votes
+   The model drew its whole noise afresh at every clock, while the flicker
+   of the detector and stage-1 pairs and the rest of the spectrum below the
+   decision window are shared by the votes of one window, so the voting
+   averaged more noise away than silicon does. The model now splits the
+   .noise spectrum at one over the final decision's votes (105 kHz for 19
+   votes) and holds the low band for that many clocks, 25.4 uV against
+   105.8 uV above it at tt (model bench). The search of nine votes for each
+   of its five decisions, which suited the white noise, then trims 256 of
+   1000 dies off the nearest with 213.2 uV at most, its split at 222 kHz
+   (model bench on a copy with that search). The search now takes four coarse
+   steps of three votes, a redundant step of one code on 15 votes and the
+   final choice on 19, in the same 64 clocks, which gives 183 dies off the
+   nearest and 201.4 uV at most. The row of 200 uV stands in signoff/pending.
+
+Wake after test mode
+   Once the search waited 32 clocks before its first step, the logic bench
+   saw two wakes for the pattern 11110000 on its die of +610 uV. The die had
+   decided '1' through the wait, the search and the shift, so the matcher's
+   bit register held ones when test_en fell, and the zeros of normal mode
+   completed the pattern. Test mode now loads the re-arm count, so the
+   matcher stays blank for 32 clocks after it, by which time its register
+   holds normal-mode bits only.
+
+Noise spectrum in the baseband deck
+   The baseband deck's first wrdata of the noise spectrum asked for the plot
+   noise1, which does not exist there, because ngspice numbers the noise
+   plots after the analyses before them (noise2 and noise3 in this deck).
+   The deck now steps to the plot before the totals.
+
 Logic in dc analyses
    d_cosim gives no outputs in an operating point or a dc sweep, and an
    Icarus cosimulation serves only the first analysis of an ngspice run. The
