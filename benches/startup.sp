@@ -1,12 +1,23 @@
-bulrush-wake start-up bench: every bias current of the receiver as wired, after a supply ramp from 0 V
+bulrush-wake start-up bench: every bias current of the receiver as wired, after a supply ramp from 0 V or a dip
 .include ../circuits/frontend_values.spice
 .include levels.sp
 
+* a dip_level of 0 is the ramp from 0 V of an unpowered receiver; a level above it is a dip of the running
+* receiver, whose supply falls and returns in ramp_time each way; window is what the run shows after the return
 .param ramp_time=1u
+.param dip_level=0
+.param dip_time=20u
+.param dip_start=5u
 .param window=60u
+.param dip_at={dip_level > 0 ? dip_start : 2 * ramp_time}
+.param return_time={dip_at + ramp_time + dip_time}
+.param start_level={dip_level > 0 ? vdd : 0}
+.param low_level={dip_level > 0 ? dip_level : vdd}
+.param run_time={dip_level > 0 ? return_time + window : window}
 
-* the dc value sets the operating point, the ramp drives the transient
-vsupply supply 0 dc {vdd} pwl(0 0 {ramp_time} {vdd})
+* the dc value sets the operating point, the pwl drives the transient; a ramp's supply stays flat where a dip would be
+vsupply supply 0 dc {vdd} pwl(0 {start_level} {ramp_time} {vdd} {dip_at} {vdd} {dip_at + ramp_time} {low_level}
++ {return_time} {low_level} {return_time + ramp_time} {vdd})
 rsupply supply vdd 2
 
 * antenna port terminated, clock held low, code from the logic
@@ -43,9 +54,10 @@ cw_amp2n amp2n 0 5f
 cw_clk clk 0 10f
 cw_dout dout 0 10f
 
-* window length, read back for the control section, which sees only probed vectors
-vwindow window_length 0 {window}
-.probe v(window_length)
+* run length and kind, read back for the control section, which sees only probed vectors
+vwindow run_length 0 {run_time}
+vdip dip_marker 0 {dip_level}
+.probe v(run_length) v(dip_marker)
 
 * bias currents as the blocks draw them
 * detector tails from its supply pin, vb stack from its vb pin, stage tails from their supply pins,
@@ -64,8 +76,9 @@ set wr_vecnames
 
 * live operating point at full supply
 op
-let window_run = v(window_length)
-set window_text = $&window_run
+let run_end = v(run_length)
+set run_text = $&run_end
+let dip_run = v(dip_marker)
 let detector_tails = xdetector:vdd#branch
 let vb_stack = xdetector:vb#branch
 let stage1 = xamp1:vdd#branch
@@ -74,11 +87,15 @@ let dac_reference = xdac:ib#branch
 let dac_units = xdac:outp#branch + xdac:outn#branch
 wrdata startup_op.txt detector_tails vb_stack stage1 stage2 dac_reference dac_units
 
-* ramp from 0 V, window by default three times the limit
-* uic starts every node and capacitor discharged, as a supply from 0 V leaves them; a dc start from the
-* unpowered circuit leaves the start-up node su wherever the operating point above left it
+* a dip starts from the live operating point above; a ramp from 0 V starts with uic, every node and capacitor
+* discharged as an unpowered receiver leaves them, because a dc start would leave the start-up node where the
+* operating point left it
 save v(vdd) xdetector:vdd#branch xdetector:vb#branch xamp1:vdd#branch xamp2:vdd#branch xdac:ib#branch xdac:outp#branch xdac:outn#branch
-tran 20n $window_text uic
+if dip_run > 0
+  tran 20n $run_text
+else
+  tran 20n $run_text uic
+end
 let detector_tails = xdetector:vdd#branch
 let vb_stack = xdetector:vb#branch
 let stage1 = xamp1:vdd#branch

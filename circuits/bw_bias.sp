@@ -29,6 +29,32 @@ xo2b ib_amp1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 
 xo3 ib_amp2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo4 ib_vb pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 50 nA into the detector's vb stack
 
+* vb feed with a shunt
+* xo4b adds about four half units to the feed, and the shunt xvs returns them at the replica's level, so vb leaves
+* a dip at five times the stack's current and settles in about 0.5 us where the stack alone takes 10 us
+xo4b ib_vb pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, to keep pg's gate load small
+xvs1 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units of xvd
+xvs2 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvs3 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvs4 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvs5 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvs6 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvs7 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvs8 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica of the detector's vb stack at its own current, and the shunt's gate a pmos vgs below it
+xvf vr pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xo4
+xr11 vr vr rcommon vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ xm11 of bw_detector
+xr12 rcommon rcommon rstack vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ xm12
+xr13 rstack rcommon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ xm13
+xvd vg vg vr vr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well on its source like the shunt's, so the body effect matches
+* xvd's current comes from xvfd and goes back through xvn, a mirror of the matched copy xvfs, so the replica
+* stack gets only what the two miss of each other; the sink follows pg and not ng, which the start-up drives far up
+xvfd vr pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvfs vm pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvm vm vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvn vg vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * flat reference
 * xmb carries vgs(xma)/ra plus the ptat sink xmp, and their temperature slopes cancel
 xpd fd pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 50 nA into xma
@@ -84,10 +110,19 @@ xra39 fr38 fr39 vss sky130_fd_pr__res_high_po w=0.35 l=139
 xra40 fr39 fr40 vss sky130_fd_pr__res_high_po w=0.35 l=139
 xra41 fr40 vss vss sky130_fd_pr__res_high_po w=0.35 l=139
 
+* vb low sense
+* xvq copies xvd and meets a sink of a quarter of its current, so q falls once vb is 50 mV under the replica,
+* and xsl then holds su low until vb is back
+xvq q vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn q vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 nA
+xqp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, q reaches only about vb
+xqi qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsl su qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ far stronger than xps
+
 * start-up
-* su starts low with the supply, so xs1 injects into ng and the line injectors charge the long gate lines and vb
-* until the core copy xps lifts su to vdd
-xs1 ng su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ above 1 uA at ss with su low
+* su starts low with the supply, or is pulled low by xsl while vb is low after a dip, so xs1 injects into ng and the
+* line injectors charge the long gate lines and vb until the core copy xps lifts su to vdd
+xs1 ng su vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ low threshold, so that su left near 0.8 V by a dip still restarts the core at ss
 xps su pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xm3, so su rises about 6 us after the core conducts
 xmk su vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off-state leak only, holds su low while the core is dead
 xcs su vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, holds su low through the ramp and then for the lines' charge

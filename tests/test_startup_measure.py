@@ -110,7 +110,7 @@ def test_short_window_fails(tmp_path):
 
 def test_missing_ramp_fails(tmp_path):
     time = window()
-    with pytest.raises(MeasureError, match="ramp is missing"):
+    with pytest.raises(MeasureError, match="ramp or dip is missing"):
         measure_rows(write(tmp_path, time, {"stage1": ramp(time, 8e-6)}, supply=numpy.full_like(time, 1.8)))
 
 
@@ -167,7 +167,7 @@ def test_settling_band_after_overshoot(tmp_path):
     # 3x from 1 to 3 us, then a fall to 1.2x at 6 us and to 1x at 10 us: within 10% from 8 us on
     time = window()
     shape = numpy.interp(time, [0, 1e-6, 3e-6, 6e-6, 10e-6, 60e-6], [0, 3, 3, 1.2, 1, 1])
-    _, settling = startup.measure(write(tmp_path, time, {"dac_units": shape, "stage1": ramp(time, 2e-6)}))
+    _, settling, _ = startup.measure(write(tmp_path, time, {"dac_units": shape, "stage1": ramp(time, 2e-6)}))
     assert settling["dac_units"][0] == pytest.approx(8.0e-6, abs=0.11e-6)
     assert settling["stage1"][0] == pytest.approx(1.8e-6, abs=0.11e-6)
 
@@ -175,6 +175,74 @@ def test_settling_band_after_overshoot(tmp_path):
 def test_stuck_injection_never_settles(tmp_path):
     time = window()
     shape = numpy.interp(time, [0, 1e-6, 60e-6], [0, 3, 3])
-    found, settling = startup.measure(write(tmp_path, time, {"vb_stack": shape}))
+    found, settling, _ = startup.measure(write(tmp_path, time, {"vb_stack": shape}))
     assert found["vb_stack"][2]
     assert not settling["vb_stack"][1]
+
+
+# dips: 1.8 V, down to the dip level from 5 to 6 us, held until 26 us and back by 27 us
+RETURN = 26e-6
+
+
+def dip_supply(time, level=1.0, back=1.8):
+    return numpy.interp(time, [0, 5e-6, 6e-6, RETURN, RETURN + 1e-6], [1.8, 1.8, level, level, back])
+
+
+def after_dip(time, rise):
+    """Live until the dip, 20% through it, and back from 20% to live over rise after the return."""
+    back = 0.2 + 0.8 * numpy.clip((time - RETURN) / rise, 0, 1)
+    return numpy.where(time < 5e-6, 1.0, numpy.where(time < RETURN, 0.2, back))
+
+
+def test_known_dip(tmp_path):
+    # from 20% to live over 10 us after the return, so 90% is reached 8.75 us after it
+    time = window(end=RETURN + 60e-6)
+    found, settling, start = startup.measure(write(tmp_path, time, {"vb_stack": after_dip(time, 10e-6)},
+                                                   supply=dip_supply(time)))
+    assert start == pytest.approx(RETURN)
+    for name in LIVE:
+        assert found[name][2]
+        assert found[name][1] == pytest.approx(8.75e-6, rel=1e-3)
+        assert settling[name][0] == pytest.approx(8.75e-6, abs=0.11e-6)
+
+
+@pytest.mark.parametrize("slow, fast", [("stage1", "detector_tails"), ("detector_tails", "stage1")])
+def test_last_current_after_a_dip_in_either_order(tmp_path, slow, fast):
+    time = window(end=RETURN + 60e-6)
+    found, _, _ = startup.measure(write(tmp_path, time, {fast: after_dip(time, 4e-6), slow: after_dip(time, 24e-6)},
+                                        supply=dip_supply(time, level=0.5)))
+    assert startup.last(found) == slow
+    assert found[slow][1] == pytest.approx(21e-6, rel=1e-3)
+    assert found[fast][1] == pytest.approx(3.5e-6, rel=1e-3)
+
+
+def test_dip_that_never_recovers(tmp_path, capsys):
+    time = window(end=RETURN + 60e-6)
+    stuck = numpy.where(time < 5e-6, 1.0, 0.2)
+    folder = write(tmp_path, time, {"stage1": after_dip(time, 4e-6), "vb_stack": stuck}, supply=dip_supply(time))
+    found, settling, _ = startup.measure(folder)
+    assert found["vb_stack"][1:] == (pytest.approx(60e-6), False)
+    assert not settling["vb_stack"][1]
+    assert found["stage1"][2]
+    assert startup.main([str(folder)]) == 0
+    out = capsys.readouterr().out
+    assert "vb_stack does not stay above" in out
+    assert "t_start_us = 60" in out
+
+
+def test_supply_that_never_returns_fails(tmp_path):
+    time = window(end=RETURN + 60e-6)
+    with pytest.raises(MeasureError, match="never returns"):
+        measure_rows(write(tmp_path, time, {"stage1": after_dip(time, 4e-6)}, supply=dip_supply(time, back=1.0)))
+
+
+def test_shallow_dip_fails(tmp_path):
+    time = window(end=RETURN + 60e-6)
+    with pytest.raises(MeasureError, match="ramp or dip is missing"):
+        measure_rows(write(tmp_path, time, {"stage1": after_dip(time, 4e-6)}, supply=dip_supply(time, level=1.5)))
+
+
+def test_short_window_after_the_return_fails(tmp_path):
+    time = window(end=RETURN + 30e-6)
+    with pytest.raises(MeasureError, match="after the supply's return"):
+        measure_rows(write(tmp_path, time, {"stage1": after_dip(time, 4e-6)}, supply=dip_supply(time)))

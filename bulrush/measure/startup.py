@@ -1,4 +1,4 @@
-"""Start-up time of every bias current after a supply ramp, from the startup bench's tables.
+"""Start-up time of every bias current after a supply ramp or dip, from the startup bench's tables.
 
     python3 -m bulrush.measure.startup RUN_FOLDER
 """
@@ -14,7 +14,10 @@ SETTLED = 0.9
 SHORTEST_WINDOW = 40e-6
 # a transient from uic writes its first point one solver step after the start
 FIRST_POINT = 1e-9
-RAMP_START = 0.1
+# the supply's return starts at its last sample within 1% of its lowest level, and a run whose supply falls
+# no lower than 75% of its end value has neither a ramp nor a dip
+RETURN_BAND = 0.01
+DEEPEST_DIP = 0.75
 SETTLE_BAND = 0.1
 OPERATING_POINT = "startup_op.txt"
 TRANSIENT = "startup_tran.txt"
@@ -34,29 +37,45 @@ def live_current(table, name):
     return current if current >= CURRENTS[name] else None
 
 
-def check_ramp(time, supply):
-    """The window must open on the supply ramp from 0 V."""
-    time, supply = numpy.asarray(time, float), numpy.asarray(supply, float)
-    if len(time) < 2 or len(time) != len(supply):
-        raise MeasureError("the transient needs two or more samples of time and supply")
-    if not supply[-1] > 0 or supply[0] > RAMP_START * supply[-1]:
-        raise MeasureError(f"the supply starts at {supply[0]:.4g} V of {supply[-1]:.4g} V, so the ramp is missing")
-
-
-def start_time(time, current, target):
-    """(time of the last upward crossing of target, True) or (window length, False) when the current ends below it.
-
-    A current above the target from the first sample on, lifted by the start-up injection, starts at that sample.
-    """
-    time, current = numpy.asarray(time, float), numpy.asarray(current, float)
-    if len(time) < 2 or len(time) != len(current):
-        raise MeasureError("the transient needs two or more samples of time and current")
+def check_samples(time, values, name):
+    time, values = numpy.asarray(time, float), numpy.asarray(values, float)
+    if len(time) < 2 or len(time) != len(values):
+        raise MeasureError(f"the transient needs two or more samples of time and {name}")
     if numpy.any(numpy.diff(time) <= 0):
         raise MeasureError("the transient's time does not rise")
     if not 0 <= time[0] <= FIRST_POINT:
-        raise MeasureError(f"the transient starts at {time[0]:.4g} s, not at the ramp's start")
-    if time[-1] < SHORTEST_WINDOW:
-        raise MeasureError(f"the window ends at {time[-1] * 1e6:.4g} us, short of {SHORTEST_WINDOW * 1e6:.4g} us")
+        raise MeasureError(f"the transient starts at {time[0]:.4g} s, not at the run's start")
+    return time, values
+
+
+def supply_return(time, supply):
+    """Time at which the supply's last rise from its lowest level starts: 0 for a ramp from 0 V."""
+    time, supply = check_samples(time, supply, "supply")
+    final, peak, low = supply[-1], supply.max(), supply.min()
+    if not final > 0 or final < (1 - RETURN_BAND) * peak:
+        raise MeasureError(f"the supply ends at {final:.4g} V, below its peak of {peak:.4g} V, so it never returns")
+    if low > DEEPEST_DIP * final:
+        raise MeasureError(f"the supply falls no lower than {low:.4g} V of {final:.4g} V, so the ramp or dip is missing")
+    return time[numpy.flatnonzero(supply <= low + RETURN_BAND * final)[-1]]
+
+
+def after_return(time, current, start):
+    """Time from start and current from the sample at start on, with the window checked."""
+    time, current = check_samples(time, current, "current")
+    if time[-1] - start < SHORTEST_WINDOW:
+        raise MeasureError(f"the window ends {(time[-1] - start) * 1e6:.4g} us after the supply's return, "
+                           f"short of {SHORTEST_WINDOW * 1e6:.4g} us")
+    kept = time >= start
+    return time[kept] - start, current[kept]
+
+
+def start_time(time, current, target, start=0.0):
+    """(time from start to the last upward crossing of target, True), or (window after start, False) when the
+    current ends below it.
+
+    A current above the target from start on, lifted by the start-up injection, starts at once.
+    """
+    time, current = after_return(time, current, start)
     below = numpy.flatnonzero(current < target)
     if len(below) == 0:
         return time[0], True
@@ -67,9 +86,10 @@ def start_time(time, current, target):
     return time[last] + fraction * (time[last + 1] - time[last]), True
 
 
-def settle_time(time, current, live, band=SETTLE_BAND):
-    """(time after which the current stays within band of its live value, True), or (window length, False)."""
-    time, current = numpy.asarray(time, float), numpy.asarray(current, float)
+def settle_time(time, current, live, start=0.0, band=SETTLE_BAND):
+    """(time from start after which the current stays within band of its live value, True), or (window after
+    start, False)."""
+    time, current = after_return(time, current, start)
     outside = numpy.flatnonzero(numpy.abs(current / live - 1) > band)
     if len(outside) == 0:
         return time[0], True
@@ -80,22 +100,25 @@ def settle_time(time, current, live, band=SETTLE_BAND):
 
 
 def measure(folder):
-    """{name: (target, time, settled)} for every bias current, and {name: (time, settled)} within the settling band."""
+    """{name: (target, time, settled)} for every bias current, {name: (time, settled)} within the settling band,
+    and the time of the supply's return; every time but the return's counts from the return."""
     folder = Path(folder)
     operating = read(folder / OPERATING_POINT, needed=list(CURRENTS))
     transient = read(folder / TRANSIENT, needed=["time", "supply", *CURRENTS])
-    check_ramp(transient["time"], transient["supply"])
+    time = transient["time"]
+    start = supply_return(time, transient["supply"])
     found, settling = {}, {}
     for name in CURRENTS:
         live = live_current(operating, name)
         if live is None:
             # a circuit that can rest with its core dead has no live current to reach, so the window is its time
-            found[name] = (None, transient["time"][-1], False)
-            settling[name] = (transient["time"][-1], False)
+            window = after_return(time, transient[name], start)[0][-1]
+            found[name] = (None, window, False)
+            settling[name] = (window, False)
             continue
-        found[name] = (SETTLED * live, *start_time(transient["time"], transient[name], SETTLED * live))
-        settling[name] = settle_time(transient["time"], transient[name], live)
-    return found, settling
+        found[name] = (SETTLED * live, *start_time(time, transient[name], SETTLED * live, start))
+        settling[name] = settle_time(time, transient[name], live, start)
+    return found, settling, start
 
 
 def last(found):
@@ -109,10 +132,11 @@ def main(argv=None):
         print("usage: python3 -m bulrush.measure.startup RUN_FOLDER", file=sys.stderr)
         return 2
     try:
-        found, settling = measure(argv[0])
+        found, settling, start = measure(argv[0])
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
+    print(f"times from the supply's return at {start * 1e6:.4g} us")
     for name, (target, time, settled) in found.items():
         if target is None:
             print(f"{name} is leakage at the operating point, below its live floor of {CURRENTS[name] * 1e9:.4g} nA: the core rests dead")
