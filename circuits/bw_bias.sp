@@ -30,17 +30,12 @@ xo3 ib_amp2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 xo4 ib_vb pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit, 50 nA into the detector's vb stack
 
 * vb feed with a shunt
-* xo4b adds about four half units to the feed, and the shunt xvs returns them at the replica's level, so vb leaves
-* a dip at five times the stack's current and settles in about 0.5 us where the stack alone takes 10 us
+* xo4b adds three times the stack's current to the feed, and the shunt xvs returns it at the replica's level, so vb
+* leaves a dip at four times the stack's current, and near its level the shunt, not the stack's 10 us, sets its settling
 xo4b ib_vb pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, to keep pg's gate load small
-xvs1 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units of xvd
+xvs1 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three units of xvd, with xvq four, take what xo4b adds when vb sits at vr
 xvs2 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvs3 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvs4 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvs5 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvs6 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvs7 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvs8 vss vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica of the detector's vb stack at its own current, and the shunt's gate a pmos vgs below it
 xvf vr pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xo4
@@ -114,7 +109,7 @@ xra41 fr40 vss vss sky130_fd_pr__res_high_po w=0.35 l=139
 * xvq copies xvd and meets a sink of a quarter of its current, so q falls once vb is 50 mV under the replica,
 * and xsl then holds su low until vb is back
 xvq q vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqn q vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 5 nA
+xqn q vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a fifth of xvm's length
 xqp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, q reaches only about vb
 xqi qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsl su qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ far stronger than xps
@@ -123,14 +118,14 @@ xsl su qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 p
 * su starts low with the supply, or is pulled low by xsl while vb is low after a dip, so xs1 injects into ng and the
 * line injectors charge the long gate lines and vb until the core copy xps lifts su to vdd
 xs1 ng su vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ low threshold, so that su left near 0.8 V by a dip still restarts the core at ss
-xps su pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xm3, so su rises about 6 us after the core conducts
+xps su pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of xm3, so su rises a few us after the core conducts
 xmk su vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off-state leak only, holds su low while the core is dead
-xcs su vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, holds su low through the ramp and then for the lines' charge
+xcs su vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, holds su low through the ramp and then for the lines' charge, and no longer, since every injected line overshoots
 * line injectors, sized to the gate load of each line, while su is low
 * every line ends in a diode, so a line pushed above its level settles back within a few of its C/gm
-xsd ib_det su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA into the tail line, 1900 um^2 of gates
+xsd ib_det su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ into the tail line, 1900 um^2 of gates
 xsa1 ib_amp1 su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a few 100 nA, 350 um^2 of gates on 200 nA
-xsc ib_dac su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA, 81 unit gates on 80 nA
+xsc ib_dac su vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 81 unit gates on 80 nA
 xsv ib_vb su vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA into vb and the 4 pF centre-tap bypass, which the whole chain waits for
 
 * flat reference mirror start
@@ -142,5 +137,9 @@ xsf fp st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 p
 * wire loads
 cw_pg pg vss 12f $ mirror gate line, about 120 um
 cw_ng ng vss 5f $ about 50 um
+cw_vg vg vss 4f $ about 40 um across the shunt
+cw_vr vr vss 3f
+cw_q q vss 2f
+cw_qb qb vss 2f
 
 .ends bw_bias

@@ -160,6 +160,56 @@ Latch memory
    depending on dout, and the clock kick turned that into about 9 mV of
    offset (latch bench). A pair of minimum inverters now buffers each StrongARM node.
 
+Start-up after a dip
+   The one-shot start-up node su acted only on a ramp from 0 V. A 20 us dip
+   of the supply to 1.0 V starves the core, vb runs down into the falling
+   supply through its feed, and on the return the 50 nA feed recharges the
+   4 pF centre-tap bypass alone, so the vb stack came back to 90% only 48 us
+   after the return at tt (startup bench with dip_level 1.0, signoff sim at
+   tt). The feed now carries about four times the stack's current, and a
+   pmos shunt returns the surplus at the level of a replica of the vb stack
+   in bw_bias, so vb leaves a dip fast and settles near the replica instead
+   of on the stack's own 10 us. A copy of the shunt senses vb, and while vb
+   is more than about 50 mV under the replica an inverter pulls su low, so
+   the start-up acts after every dip.
+
+Replica sink
+   The shunt's gate first took its current through a sink mirrored from the
+   core gate ng. The start-up drives ng far above its level, so the sink
+   robbed the replica stack, vr fell to 1.13 V, the shunt clamped vb, and su
+   released and re-triggered every 3 to 4 us (a copy of the startup deck
+   with dip_level 1.0 probing vr and su, run by ngspice alone, tt). The sink now mirrors a pmos copy matched to
+   the one that feeds the shunt's replica diode, so both follow pg. A W 0.5 um
+   pmos meant as a quarter unit gave 53 nA instead of 25 nA through its
+   narrow-channel effect and lifted vr by 80 mV; the matched pair avoids the
+   ratio altogether.
+
+Shunt gate on the ramp
+   With the wells of the shunt and its replica diode at vdd, the 1 us ramp
+   lifted their gate node vg to 1.7 V, where the 28 nA sink needed about
+   10 us to bring it down. Meanwhile the shunt was off and the vb sense read
+   vb as low, so su was pulled low a second time and the stage-2 tail reached
+   90% only at 18 us (startup bench, tt). A stronger sink on vg while su was
+   low robbed the replica as above. The wells now sit on the devices'
+   sources, vb and vr, which rise with the lines and not with the supply,
+   and the body effect of shunt and replica still matches.
+
+Shunt size
+   With eight shunt units the shunt at the replica's level took more than the
+   feed's surplus, because the W 1 um pmos that feeds the replica diode gives
+   63 nA where a quarter unit was meant. vb then sat 50 mV under vr, the
+   stack drew 55 nA instead of 72 nA, and the sense node q rested at its
+   threshold (operating point of the startup deck, tt). Three shunt units
+   and the sense device, four in all, take the surplus with vb 2 to 4 mV
+   above vr, and q rests high at every corner.
+
+Core restart after a deep dip
+   After the dip to 0.5 V at ss_cold su is left near 0.84 V, and the start-up
+   device xs1 with its threshold near 1 V barely conducted, so the core took
+   17 us to restart and the last current came back 23 us after the return
+   (startup bench with dip_level 0.5, ss_cold). xs1 is now a low-threshold
+   pmos, and the same run gives 9.9 us.
+
 Layout
 ------
 
@@ -240,6 +290,15 @@ Worst coupling of the margins
    coupling moves the gate voltage by about 1.5%, less than the transient's
    own error on the carrier amplitude, so the margin rows run at all three
    couplings rather than at the one that the .ac run names.
+
+Supply dips in the start-up deck
+   The first deck chose the ramp or the dip waveform with ngspice's .if,
+   which broke the substitution of the kit's own parameters, so every run
+   failed. The supply is now one pwl whose points come from conditional
+   parameters, and a ramp's supply stays flat where a dip would be. A dip
+   starts from the live operating point and a ramp from 0 V with every node
+   discharged. Every time is counted from the start of the supply's last
+   rise, and a run whose supply never returns fails.
 
 Logic and the model
 -------------------
