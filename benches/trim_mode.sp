@@ -44,7 +44,7 @@ save v(clk) v(dout) v(half) v(test_out) v(test_valid) v(test_en) v(force_code) v
 + v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19)
 + v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28)
 + v(therm29) v(therm30)
-tran 100n 70.7u
+tran 100n 78.7u
 
 * first point, the operating point with every dac line low, for the comparison with the static deck
 let die_det = v(xrx.detp)[0] - v(xrx.detn)[0]

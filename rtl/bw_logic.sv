@@ -14,11 +14,11 @@ module bw_logic (
 );
 
   // The search holds its first trial code for READY clocks, because the start-up leaves the bias lines above
-  // their level for a while after power-up.
+  // their level for a while after power-up and after a supply dip.
   // Four coarse steps of 8, 4, 2 and 1 codes take few votes, because a redundant step of one code takes back
   // a miss. That step and the final choice between the code and the one below set the residual, so they
   // take most of the votes.
-  localparam int READY = 32;
+  localparam int READY = 48;
   localparam int COARSE_VOTES = 3;
   localparam int FINE_VOTES = 15;
   localparam int FINAL_VOTES = 19;
@@ -58,7 +58,7 @@ module bw_logic (
   state_t state;
   logic signed [5:0] trial;
   logic [2:0] step;
-  logic [4:0] timer;
+  logic [5:0] timer;
   logic [4:0] ones;
 
   logic [4:0] votes, window_end;
@@ -83,8 +83,8 @@ module bw_logic (
 
   // the first vote is the latch's decision one clock after the code moved, delivered LATENCY clocks later
   assign window_end = votes + 5'(LATENCY - 1);
-  assign sampling = (state == SEARCH) && (timer >= 5'(LATENCY));
-  assign deciding = (state == SEARCH) && (timer == window_end);
+  assign sampling = (state == SEARCH) && (timer >= 6'(LATENCY));
+  assign deciding = (state == SEARCH) && (timer == {1'b0, window_end});
   assign ones_now = ones + {4'b0000, sampling & dout_sync};
   assign keep = ones_now > (votes >> 1);
   assign trial_code = (trial > 6'sd15) ? 5'b01111 : (trial < -6'sd16) ? 5'b10000 : trial[4:0];
@@ -103,7 +103,7 @@ module bw_logic (
       state <= IDLE;
       trial <= 6'sd0;
       step <= 3'd0;
-      timer <= 5'd0;
+      timer <= 6'd0;
       ones <= 5'd0;
       half <= 1'b0;
       test_out <= 1'b0;
@@ -112,7 +112,7 @@ module bw_logic (
       state <= IDLE;
       trial <= 6'sd0;
       step <= 3'd0;
-      timer <= 5'd0;
+      timer <= 6'd0;
       ones <= 5'd0;
       half <= 1'b0;
       test_out <= 1'b0;
@@ -122,24 +122,24 @@ module bw_logic (
       case (state)
         IDLE: begin
           state <= WAIT;
-          timer <= 5'd0;
+          timer <= 6'd0;
         end
 
         WAIT: begin
-          timer <= timer + 5'd1;
-          if (timer == 5'(READY - 1)) begin
+          timer <= timer + 6'd1;
+          if (timer == 6'(READY - 1)) begin
             state <= SEARCH;
-            timer <= 5'd0;
+            timer <= 6'd0;
             ones <= 5'd0;
           end
         end
 
         SEARCH: begin
           ones <= ones_now;
-          timer <= timer + 5'd1;
+          timer <= timer + 6'd1;
           if (deciding) begin
             ones <= 5'd0;
-            timer <= 5'd0;
+            timer <= 6'd0;
             step <= step + 3'd1;
             if (step == 3'd5) begin
               if (!keep) trial <= trial - 6'sd1;
@@ -154,8 +154,8 @@ module bw_logic (
         SHIFT: begin
           test_valid <= 1'b1;
           test_out <= trial_code[3'd4 - timer[2:0]];
-          timer <= timer + 5'd1;
-          if (timer == 5'd4) state <= DONE;
+          timer <= timer + 6'd1;
+          if (timer == 6'd4) state <= DONE;
         end
 
         DONE: begin
