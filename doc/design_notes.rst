@@ -210,6 +210,20 @@ Core restart after a deep dip
    (startup bench with dip_level 0.5, ss_cold). xs1 is now a low-threshold
    pmos, and the same run gives 9.9 us.
 
+Settling of the injected lines
+   Once the start-up acted after every dip, the detector tail line and the
+   DAC unit line still came back within 10% of their operating points only
+   16.5 us after the ramp at tt, and 22.3 us after the supply returned from
+   a dip to 0.5 V at ss_cold (startup bench at each corner). Each is a line
+   ended by a diode, with a time constant of 5 to 6 us (1900 um^2 of tail
+   gates on 100 nA, and 81 unit gates on 80 nA), and after a deep dip the
+   start-up pulse lasts until vb is back. Weaker injectors on both lines and
+   a start-up pulse half as long brought the ramp at tt to 16.5 us, and
+   injectors four times weaker left the tail line at 90% only 36.7 us after
+   the ramp. The trim sequencer therefore waits 48 clocks (24 us) before its
+   search, and the rows bias_settle and bias_settle_dip hold the settling to
+   that wait.
+
 Layout
 ------
 
@@ -346,7 +360,13 @@ Trim noise shared by the votes
    (model bench on a copy with that search). The search now takes four coarse
    steps of three votes, a redundant step of one code on 15 votes and the
    final choice on 19, in the same 64 clocks, which gives 183 dies off the
-   nearest and 201.4 uV at most. The row of 200 uV stands in signoff/pending.
+   nearest and 201.4 uV at most with a ready wait of 32 clocks. With the
+   wait of 48 clocks that the bias lines need, the same search meets the
+   dies with another stretch of the noise draw and gives 192 off the nearest
+   and 182.2 uV at most at tt (model bench). A Monte Carlo of this search in
+   Python, outside the project, over 100 sets of 1000 dies put about a fifth
+   of the sets above 200 uV, so the row's margin lies within the scatter of
+   one fixed draw.
 
 Wake after test mode
    Once the search waited 32 clocks before its first step, the logic bench

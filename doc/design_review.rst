@@ -12,6 +12,13 @@ DR11, which is a hand calculation from the netlists. Each fault below is tied
 to the test or run that covers it. The rows named are those of the whole
 sign-off run, ``signoff run signoff/bulrush.toml``.
 
+The third release was read in the same way, and copies of its own benches were
+run on it, which added DR14 to DR21. DR14, DR15, DR18 and DR21 were simulated
+on copies of the project's benches and DR16 on the trim_mode bench with 16
+samples at tt. DR17, DR19 and DR20 were found by reading the benches and the
+model, with hand estimates. A fault whose fix is not built yet names the item
+of signoff/pending that holds it open.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 12 28 20
@@ -194,3 +201,69 @@ sign-off run, ``signoff run signoff/bulrush.toml``.
        the area, a larger PTAT sink in the flat reference, and stage-1 tail
        units of four times the area.
      - Row dac_lsb on 16 fixed-seed samples at every corner.
+   * - DR14
+     - The slice deck runs the 2.44 GHz carrier at ngspice's default step. On
+       the model bench's burst deck at tt the detector step is 1.067 mV
+       there, against 1.599 mV at a maximum step of 16 ps and 1.614 mV at
+       8 ps, so every slice figure comes from a '1' a third too small.
+     - blocks a requirement
+     - Not built yet. The carrier is to run only through the front end,
+       detector, stage 1 and bias at a step shown converged, with the rest
+       of the chain driven from the detector outputs once validated against
+       the whole receiver.
+     - Open, as slice_rf_step in signoff/pending.
+   * - DR15
+     - The kQ tool tuned the front end on the schematic detector. The drawn
+       detector adds about 12.8 fF a gate, so the gate voltage peaks near
+       2.35 GHz and falls across the band (37.0 mV at 2.44 GHz at tt).
+     - blocks a requirement
+     - Not built yet. The kQ tool is to tune on the extracted detector's
+       gate load, with the gate wiring as short as the matching allows.
+     - Open, as front_end_detuned in signoff/pending.
+   * - DR16
+     - residual_offset read the zero of the stage-2 outputs, so the latch's
+       own offset was left out. One trim-mode die tripped 29 mV below zero
+       at the latch input (0.55 mV at the detector output), and on 16
+       samples at tt the search's code differed from the static sweep's by
+       -3 to +4 codes.
+     - blocks a requirement
+     - DR16_FIX
+     - DR16_COVER
+   * - DR17
+     - The trim deck trimmed and read each corner at its own supply, while
+       the code is found at 27 C and 1.8 V and held across supply and
+       temperature.
+     - margin risk
+     - DR17_FIX
+     - DR17_COVER
+   * - DR18
+     - The start-up injected only from 0 V. After a 20 us dip to 1.0 V the
+       vb stack reached 90% 62 us after the supply returned at ss_cold, and
+       a dip to 0.5 V gave 91 us.
+     - blocks a requirement
+     - DR18_FIX
+     - DR18_COVER
+   * - DR19
+     - model_step compared the model with the burst's detector step times a
+       baseband gain from the same block runs that set the model's stage
+       gains, so the baseband half agreed by construction.
+     - margin risk
+     - Not built yet. The model is to be compared with the latch-input step
+       of a whole-receiver transistor run at a converged carrier step.
+     - Open, as model_step_reference in signoff/pending.
+   * - DR20
+     - The model drew independent noise at every clock, while noise below
+       about 200 kHz is common to the nine votes of a trim decision, so its
+       trim statistics (191 of 1000 dies one code off at tt, 207 uV worst at
+       27 C) were optimistic.
+     - margin risk
+     - DR20_FIX
+     - DR20_COVER
+   * - DR21
+     - A supply ramp from 1.62 to 1.72 V over 1 us during the '0' after the
+       first '1' at ss_cold left a '0' margin of 1.67 sigma, and a 1.62 to
+       1.98 V step in 100 ns gave a bit error.
+     - margin risk
+     - Not built yet. The path by which the supply reaches the differential
+       signal is to be found and mended.
+     - Open, as supply_movement in signoff/pending.
