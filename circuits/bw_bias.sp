@@ -45,8 +45,8 @@ xr13 rstack rcommon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145
 xvd vg vg vr vr sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well on its source like the shunt's, so the body effect matches
 * xvd's current comes from xvfd and goes back through xvn, a mirror of the matched copy xvfs, so the replica
 * stack gets only what the two miss of each other; the sink follows pg and not ng, which the start-up drives far up
-xvfd vr pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvfs vm pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvfd vr pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ W 1.2, because the kit's W 1 bin at L 8 has a negative pclm at ss
+xvfs vm pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=8 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xvm vm vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvn vg vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -224,6 +224,16 @@ Settling of the injected lines
    search, and the rows bias_settle and bias_settle_dip hold the settling to
    that wait.
 
+Kit bin of the replica feed
+   The model bench failed at ss_cold, because ngspice's model check found a
+   negative pclm in the kit's pfet_01v8 bin at W 1 um and L 8 um at ss,
+   which xvfd and xvfs of the vb replica used. signoff's own benches run
+   with that check off, so the startup bench had simulated them with the
+   bad parameter. Both devices are now W 1.2 um, the next bin, whose current
+   at tt is within 1% of the old one (an operating point of one device at
+   tt, ss and ff, run by ngspice alone), and the model bench runs at every
+   corner.
+
 Layout
 ------
 
