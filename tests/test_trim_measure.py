@@ -10,79 +10,193 @@ from bulrush.measure.wrdata import MeasureError
 CASES = Path(__file__).parent / "cases"
 GAIN = 50.0
 STEP = 170e-6
+IMPEDANCE = 23e3
+COLUMNS = measure.TRIAL_COLUMNS[1:]
 
 
-def sweep(offset, codes=measure.CODES, gain=GAIN):
-    """Latch-input difference with half high: the threshold of code c is c + 1.5 steps."""
-    codes = numpy.asarray(codes, float)
-    return codes, gain * (offset - (codes + 1.5) * STEP)
+class Die:
+    """A receiver whose latch flips at level volts at its inputs, with offset volts at the detector output."""
+
+    def __init__(self, offset, level, drift=0.0, supply_drift=0.0):
+        self.offset, self.level, self.drift, self.supply_drift = offset, level, drift, supply_drift
+
+    def null_decision(self, code):
+        return GAIN * (self.offset - (code + 1.5) * STEP) > self.level
+
+    def latch(self, shift, code, supply):
+        corner = self.offset + self.drift + (supply - 1.8) * self.supply_drift
+        return GAIN * (shift + corner - (code + 2) * STEP)
+
+    def flip(self, code, supply):
+        """Forced shift at the detector output at which the decision changes."""
+        corner = self.offset + self.drift + (supply - 1.8) * self.supply_drift
+        return self.level / GAIN - corner + (code + 2) * STEP
 
 
-def corner_figures(offset, drift):
-    """Figures when the null sweep sees offset and the corner adds drift."""
-    codes, difference = sweep(offset)
-    code = measure.search_code(codes, difference)
-    corner = offset + drift
-    trimmed = GAIN * (corner - (code + 2) * STEP)
-    return measure.trim_figures(codes, difference, trimmed, GAIN * corner, GAIN)
+def row(stage, code, half, current, decision, supply, temp, det, latch):
+    return [stage, code, half, current, supply if decision else 1e-7, supply, temp, det, latch]
 
 
-def test_known_offset_and_drift():
-    found = corner_figures(2.3 * STEP, 60e-6)
-    assert found["trim_code"] == 0
-    assert found["residual_uv"] == pytest.approx(0.3 * 170 + 60, abs=0.01)
-    assert found["offset_untrimmed_uv"] == pytest.approx(2.3 * 170 + 60, abs=0.01)
+def write_run(folder, die, temp=70.0, codes_tried=None, bracket=0.05e-3, trim_code=None, det_zero=0.6e-3):
+    """Trials as the deck writes them: the null codes, then two trials either side of each read's flip."""
+    folder.mkdir(parents=True, exist_ok=True)
+    code = max([c for c in measure.CODES if die.null_decision(c)], default=-16)
+    rows = []
+    for tried in codes_tried if codes_tried is not None else (code - 1, code, code + 1):
+        if -16 <= tried <= 15:
+            rows.append(row(0, tried, 1, 0, die.null_decision(tried), 1.8, 27.0, det_zero, 0.0))
+    stages = [[0.0, 0.0]]
+    for number, (supply, trimmed) in measure.READS.items():
+        read_code = code if trimmed else measure.ZERO_CODE
+        flip = die.flip(read_code, supply)
+        for sign in (-1, 1):
+            shift = flip + sign * bracket / GAIN / 2
+            latch = die.latch(shift, read_code, supply)
+            rows.append(row(number, read_code, 0, shift / IMPEDANCE, latch > die.level, supply, temp, det_zero + shift, latch))
+        stages.append([det_zero, die.latch(0.0, read_code, supply)])
+    table = [" trial " + " ".join(COLUMNS)]
+    table += [" ".join(f"{value:.10e}" for value in [index, *values]) for index, values in enumerate(rows)]
+    (folder / "trials.txt").write_text("\n".join(table) + "\n")
+    levels = [" stage_index det_zero latch_zero"]
+    levels += [f"{index:.10e} {det:.10e} {latch:.10e}" for index, (det, latch) in enumerate(stages)]
+    (folder / "stages.txt").write_text("\n".join(levels) + "\n")
+    printed = code if trim_code is None else trim_code
+    (folder / "run.log").write_text(f"trim_code = {printed:.9e}\ngain_ac = {GAIN:.9e}\n")
+    return code
 
 
-def test_negative_offset_picks_a_negative_code():
-    found = corner_figures(-4.7 * STEP, -30e-6)
-    assert found["trim_code"] == -7
-    assert found["residual_uv"] == pytest.approx(0.3 * 170 - 30, abs=0.01)
-    assert found["offset_untrimmed_uv"] == pytest.approx(4.7 * 170 + 30, abs=0.01)
+def test_known_die(tmp_path):
+    die = Die(offset=2.3 * STEP, level=-10e-3, drift=60e-6)
+    code = write_run(tmp_path, die)
+    found = measure.trim(tmp_path, 70.0)
+    # the latch's -10 mV is -200 uV at the detector output, 1.18 steps, so the null moves from code 0 to 1
+    assert code == 1 and found["trim_code"] == 1
+    residual = die.flip(1, 1.62)
+    assert residual == pytest.approx(-200e-6 - 2.3 * STEP - 60e-6 + 3 * STEP)
+    assert found["residual_1v62_uv"] == pytest.approx(residual * 1e6, abs=0.01)
+    assert found["residual_uv"] == pytest.approx(abs(residual) * 1e6, abs=0.01)
+    assert found["offset_untrimmed_uv"] == pytest.approx((200e-6 + 2.3 * STEP + 60e-6) * 1e6, abs=0.01)
+    assert found["latch_share_uv"] == pytest.approx(-200, abs=0.01)
+    assert found["stage2_residual_uv"] == pytest.approx(abs(residual + 200e-6) * 1e6, abs=0.01)
+    assert found["gain_dc_1v62"] == pytest.approx(GAIN)
 
 
-def test_descending_sweep_picks_the_same_code():
-    codes, difference = sweep(2.3 * STEP)
-    assert measure.search_code(codes[::-1], difference[::-1]) == measure.search_code(codes, difference) == 0
-    codes, difference = sweep(-0.6 * STEP)
-    assert measure.search_code(codes[::-1], difference[::-1]) == measure.search_code(codes, difference) == -3
+def test_worst_supply_end_in_either_order(tmp_path):
+    for sign in (1, -1):
+        folder = tmp_path / f"drift{sign}"
+        die = Die(offset=0.4 * STEP, level=0.0, supply_drift=sign * 400e-6)
+        write_run(folder, die)
+        found = measure.trim(folder, 70.0)
+        low, high = die.flip(found["trim_code"], 1.62), die.flip(found["trim_code"], 1.98)
+        assert abs(low) != pytest.approx(abs(high))
+        assert found["residual_uv"] == pytest.approx(max(abs(low), abs(high)) * 1e6, abs=0.01)
+        assert found["residual_1v98_uv"] == pytest.approx(high * 1e6, abs=0.01)
 
 
-def test_offset_beyond_the_range_picks_the_end_code():
-    assert measure.search_code(*sweep(19 * STEP)) == 15
-    assert measure.search_code(*sweep(-19 * STEP)) == -16
+def test_null_code_needs_the_flip():
+    assert measure.null_code([0, 1, 2], [1, 1, 0]) == 1
+    assert measure.null_code([2, 1, 0], [0, 1, 1]) == 1
+    assert measure.null_code([14, 15], [1, 1]) == 15
+    assert measure.null_code([-16, -15], [0, 0]) == -16
+    with pytest.raises(MeasureError, match="not tried"):
+        measure.null_code([0, 1], [1, 1])
+    with pytest.raises(MeasureError, match="not tried"):
+        measure.null_code([-15, -14], [0, 0])
+    with pytest.raises(MeasureError, match="not monotonic"):
+        measure.null_code([0, 1, 2], [1, 0, 1])
 
 
-def test_search_ends_on_the_nearest_normal_threshold():
-    for offset in numpy.arange(-12.05, 12.0, 0.1):
-        code = measure.search_code(*sweep(offset * STEP))
-        assert abs(offset - (code + 2)) <= 0.5
+def test_flip_between_the_bracketing_trials():
+    latch = [-2e-3, -1.05e-3, -0.95e-3, 0.5e-3]
+    det = [-40e-6, -21e-6, -19e-6, 10e-6]
+    assert measure.flip_offset(latch, det, [0, 0, 1, 1], 5e-6) == pytest.approx(-25e-6)
+    assert measure.flip_offset(latch[::-1], det[::-1], [1, 1, 0, 0], 5e-6) == pytest.approx(-25e-6)
+    with pytest.raises(MeasureError, match="never change"):
+        measure.flip_offset(latch, det, [1, 1, 1, 1], 0.0)
+    with pytest.raises(MeasureError, match="lies above"):
+        measure.flip_offset(latch, det, [0, 1, 0, 1], 0.0)
+    with pytest.raises(MeasureError, match="within"):
+        measure.flip_offset(latch, det, [0, 1, 1, 1], 0.0)
 
 
-def test_search_differs_from_the_half_high_null():
-    # 1.2 steps lies 0.3 step from code 0's half-high threshold, but the search ends on -1,
-    # whose normal threshold of 1 step is 0.2 step away
-    codes, difference = sweep(1.2 * STEP)
-    assert numpy.argmin(numpy.abs(difference)) - 16 == 0
-    assert measure.search_code(codes, difference) == -1
+def test_between_the_rails_fails(tmp_path):
+    write_run(tmp_path, Die(offset=STEP, level=0.0))
+    table = tmp_path / "trials.txt"
+    lines = table.read_text().splitlines()
+    words = lines[-1].split()
+    words[COLUMNS.index("dout_run") + 1] = "9.0000000000e-01"
+    table.write_text("\n".join(lines[:-1] + [" ".join(words)]) + "\n")
+    with pytest.raises(MeasureError, match="between the rails"):
+        measure.trim(tmp_path, 70.0)
 
 
-def test_sweep_that_does_not_fall_fails():
-    codes, difference = sweep(STEP)
-    difference[20] = difference[18]
-    with pytest.raises(MeasureError, match="does not fall"):
-        measure.search_code(codes, difference)
-    with pytest.raises(MeasureError, match="does not fall"):
-        measure.search_code(codes, -difference)
+def test_wrong_temperature_or_supply_fails(tmp_path):
+    write_run(tmp_path, Die(offset=STEP, level=0.0))
+    with pytest.raises(MeasureError, match="not 0"):
+        measure.trim(tmp_path, 0.0)
+    folder = tmp_path / "cold"
+    write_run(folder, Die(offset=STEP, level=0.0), temp=0.0)
+    table = folder / "trials.txt"
+    lines = table.read_text().splitlines()
+    words = lines[1].split()
+    words[COLUMNS.index("supply_run") + 1] = "1.6200000000e+00"
+    table.write_text("\n".join([lines[0], " ".join(words), *lines[2:]]) + "\n")
+    with pytest.raises(MeasureError, match="null search ran at 1.62"):
+        measure.trim(folder, 0.0)
 
 
-def test_gain_must_be_positive():
-    codes, difference = sweep(STEP)
-    for gain in (0.0, -GAIN):
-        with pytest.raises(MeasureError, match="not positive"):
-            measure.trim_figures(codes, difference, 1e-3, 2e-3, gain)
-        with pytest.raises(MeasureError, match="not positive"):
-            measure.largest_step(codes, difference, gain)
+def test_wide_bracket_fails(tmp_path):
+    write_run(tmp_path, Die(offset=STEP, level=0.0), bracket=0.5e-3)
+    with pytest.raises(MeasureError, match="within 0.5 mV"):
+        measure.trim(tmp_path, 70.0)
+
+
+def test_deck_code_must_match_the_trials(tmp_path):
+    write_run(tmp_path, Die(offset=STEP, level=0.0), trim_code=3)
+    with pytest.raises(MeasureError, match="not at the null search's code"):
+        measure.trim(tmp_path, 70.0)
+
+
+def test_real_run():
+    found = measure.trim(CASES / "trim_known", 0.0)
+    assert found["trim_code"] == 5
+    assert found["residual_uv"] == pytest.approx(109.07, abs=0.01)
+    assert found["offset_untrimmed_uv"] == pytest.approx(1186.74, abs=0.01)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.trim(CASES / "trim_garbled", 0.0)
+
+
+def test_missing_table_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "trim_known", folder)
+    (folder / "stages.txt").unlink()
+    with pytest.raises(MeasureError, match="no such table"):
+        measure.trim(folder, 0.0)
+
+
+def test_missing_gain_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "trim_known", folder)
+    log = folder / "run.log"
+    log.write_text(log.read_text().replace("gain_ac", "gain"))
+    with pytest.raises(MeasureError, match="gain_ac"):
+        measure.trim(folder, 0.0)
+
+
+def test_command_exits_nonzero_on_a_bad_folder(tmp_path, capsys):
+    assert measure.main(["trim", str(tmp_path), "--temp", "70"]) == 1
+    assert measure.main(["dac", str(tmp_path)]) == 1
+    assert "lsb_uv" not in capsys.readouterr().out
+
+
+def test_command_prints_figures(capsys):
+    assert measure.main(["trim", str(CASES / "trim_known"), "--temp", "0"]) == 0
+    printed = capsys.readouterr().out
+    assert "residual_uv = 109.067" in printed
+    assert "offset_untrimmed_uv = 1186.74" in printed
 
 
 def uneven_sweep(index, size):
@@ -115,72 +229,21 @@ def test_step_scales_with_gain():
     assert measure.largest_step(codes, difference, 2 * GAIN)["lsb_uv"] == pytest.approx(85)
 
 
+def test_gain_must_be_positive():
+    codes, difference = uneven_sweep(3, 1.0)
+    for gain in (0.0, -GAIN):
+        with pytest.raises(MeasureError, match="not positive"):
+            measure.largest_step(codes, difference, gain)
+
+
 def test_missing_or_repeated_code_fails():
-    codes, difference = sweep(STEP)
+    codes, difference = uneven_sweep(3, 1.0)
     with pytest.raises(MeasureError, match="codes"):
         measure.largest_step(codes[:-1], difference[:-1], GAIN)
     repeated = codes.copy()
     repeated[3] = repeated[4]
     with pytest.raises(MeasureError, match="codes"):
-        measure.search_code(repeated, difference)
-
-
-def test_case_folder():
-    found = measure.trim(CASES / "trim_known", 70.0)
-    assert found["trim_code"] == 0
-    assert found["residual_uv"] == pytest.approx(111, abs=0.01)
-    assert found["offset_untrimmed_uv"] == pytest.approx(451, abs=0.01)
-
-
-def test_corner_temperature_is_checked():
-    with pytest.raises(MeasureError, match="not 0 C"):
-        measure.trim(CASES / "trim_known", 0.0)
-
-
-def test_null_sweep_off_27c_fails(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "trim_known", folder)
-    table = folder / "sweep_27c.txt"
-    table.write_text(table.read_text().replace("2.7000000000e+01", "7.0000000000e+01"))
-    with pytest.raises(MeasureError, match="not 27 C"):
-        measure.trim(folder, 70.0)
-
-
-def test_deck_code_must_match_the_null(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "trim_known", folder)
-    log = folder / "run.log"
-    log.write_text(log.read_text().replace("trim_code = 0.0", "trim_code = 1.0"))
-    with pytest.raises(MeasureError, match="not the search's code 0"):
-        measure.trim(folder, 70.0)
-
-
-def test_garbled_table_fails():
-    with pytest.raises(MeasureError, match="not a number"):
-        measure.trim(CASES / "trim_garbled", 70.0)
-
-
-def test_missing_table_fails(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "trim_known", folder)
-    (folder / "sweep_27c.txt").unlink()
-    with pytest.raises(MeasureError, match="no such table"):
-        measure.trim(folder, 70.0)
-
-
-def test_missing_gain_fails(tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(CASES / "trim_known", folder)
-    log = folder / "run.log"
-    log.write_text(log.read_text().replace("gain_ac", "gain"))
-    with pytest.raises(MeasureError, match="gain_ac"):
-        measure.trim(folder, 70.0)
-
-
-def test_command_exits_nonzero_on_a_bad_folder(tmp_path, capsys):
-    assert measure.main(["trim", str(tmp_path), "--temp", "70"]) == 1
-    assert measure.main(["dac", str(tmp_path)]) == 1
-    assert "lsb_uv" not in capsys.readouterr().out
+        measure.largest_step(repeated, difference, GAIN)
 
 
 def test_dac_folder(tmp_path):
@@ -192,10 +255,3 @@ def test_dac_folder(tmp_path):
     (tmp_path / "sweep.txt").write_text("\n".join(rows[:-1]) + "\n")
     with pytest.raises(MeasureError, match="codes"):
         measure.dac(tmp_path)
-
-
-def test_command_prints_figures(capsys):
-    assert measure.main(["trim", str(CASES / "trim_known"), "--temp", "70"]) == 0
-    printed = capsys.readouterr().out
-    assert "residual_uv = 111" in printed
-    assert "offset_untrimmed_uv = 451" in printed
