@@ -32,8 +32,8 @@ cdout dout 0 5f $ logic input
 save v(dout) v(clk) v(inp) v(inn) v(vdd) vlatch#branch
 option reltol=1e-5
 
-* offset: each trial is an operating point and the first clock edge, and the bracket on the input
-* difference halves until it is 10 uV wide; 100 nA of difference current is about 60 mV
+* offset: each trial is an operating point and the first clock edge, read 20 ns after it, and the bracket
+* on the input difference halves until it is 10 uV wide; 100 nA of difference current is about 60 mV
 let low = -100e-9
 let high = 100e-9
 let low_input = 0
@@ -43,12 +43,17 @@ let high_seen = 0
 let trials = 0
 let position = 0
 let offset = 0
+let undecided = 0
 while trials lt 30
   alter vcentre dc=$&position
-  tran 1n 0.4535u 0 50n
+  tran 1n 0.47u 0 50n
   let last = length(v(dout)) - 1
   let input = v(inp)[0] - v(inn)[0]
-  if v(dout)[last] gt v(vdd)[last] / 2
+  let level = v(dout)[last] / v(vdd)[last]
+  if level gt 0.1 and level lt 0.9
+    let const.undecided = const.undecided + 1
+  end
+  if level gt 0.5
     let const.high = const.position
     let const.high_input = input
     let const.high_seen = 1
@@ -93,6 +98,7 @@ let swing_minus_mv = (input_minus - const.offset) * 1e3
 let swing_plus_mv = (input_plus - const.offset) * 1e3
 let i_latch_ua = supply_current * 1e6
 let search_trials = const.trials
-print offset_mv search_trials t_decide_1mv_ns first_decision swing_minus_mv swing_plus_mv i_latch_ua
+let undecided_trials = const.undecided
+print offset_mv search_trials undecided_trials t_decide_1mv_ns first_decision swing_minus_mv swing_plus_mv i_latch_ua
 .endc
 .end

@@ -84,13 +84,13 @@ let stage_supply[3] = 1.98
 let stage_supply[4] = 1.98
 
 * first strides at the latch inputs: a new temperature or supply moves the latch's flip level,
-* another code at the same supply hardly does; 0.1 mV there is about 2 uV at the detector output
-let resolution = 0.1e-3
+* another code at the same supply hardly does; 0.2 mV there is about 4 uV at the detector output
+let resolution = 0.2e-3
 let stage_stride[0] = 1
 let stage_stride[1] = 1e-3
-let stage_stride[2] = 0.1e-3
-let stage_stride[3] = 0.5e-3
-let stage_stride[4] = 0.1e-3
+let stage_stride[2] = 0.2e-3
+let stage_stride[3] = 0.2e-3
+let stage_stride[4] = 0.2e-3
 
 * guesses for the first jumps only: 8.5 mV a code step and 1.2 mV a nA at the latch inputs
 let step_guess = 8.5e-3
@@ -127,7 +127,7 @@ while const.stage lt 5
     let const.trial_current[const.trials] = const.position
     let const.trial_half[const.trials] = 0
   end
-  tran 0.1n 4n 0 1n
+  tran 0.1n 15n 0 1n
   let last = length(v(dout)) - 1
   let decision = v(dout)[last] gt v(vdd)[last] / 2
   let latch_start = v(xrx.amp2p)[0] - v(xrx.amp2n)[0]

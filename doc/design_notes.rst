@@ -160,6 +160,26 @@ Latch memory
    depending on dout, and the clock kick turned that into about 9 mV of
    offset (latch bench). A pair of minimum inverters now buffers each StrongARM node.
 
+Latch offset
+   With minimum regeneration devices (W 0.84 um, L 0.15 um) and the input
+   pair at W 2 um, L 0.5 um, the latch's input-referred offset was 17.7 mV
+   one sigma (latch bench, 16 samples at tt), 336 uV at the detector output.
+   In the receiver the decision's offset lay 564 uV below to 695 uV above the
+   stage-2 zero (trim bench at tt, 16 samples at 0 and 70 C). A weaker
+   tail (W 0.42 um, L 1 um), which runs the input pair at a higher gm/ID so
+   that it gains more before the regeneration pairs take over, cut the
+   offset to 9.9 mV, and regeneration pairs of W 2 um, L 0.3 um with it to
+   6.4 mV. The input pair is now W 4 um, L 1 um and both regeneration pairs
+   W 4 um, L 0.5 um, which gives 2.8 mV (54 uV at the detector output) and a
+   1 mV decision within 3.8 ns at tt (latch bench, 16 samples at tt).
+
+Latch bench read
+   The first offset search read dout 3.5 ns after the clock edge. With the
+   weaker tail a small input was still regenerating then, so trials near the
+   flip read 0 and the 1 mV decision after the search came out wrong. The
+   search now reads 20 ns after the edge and counts any trial whose dout
+   sits between the rails, which fails the run.
+
 Layout
 ------
 
@@ -227,6 +247,23 @@ Trim bench state
    now ends on the search's code and reads both offsets with half low; at
    tt the largest residual is 114.4 uV over 16 samples at 0 and 70 C (trim
    bench, signoff sim at tt).
+
+Latch decisions in the trim bench
+   The first trim deck clocked each trial at the default step of a 40 ns
+   transient. The latch then decided 0 for 75 mV at its inputs (a copy of
+   the trim deck run by ngspice alone, sample 1 at tt), and at maximum
+   steps of 0.1 ns to 20 ps the flip still moved by up to 4.4 nA of forced
+   current, about 100 uV at the detector output. Against a run at a 2 ps
+   maximum step, reltol 1e-5 with a 1 ns maximum step puts the flip within
+   0.03 nA, under 1 uV, at about 1 s a trial, and the bench runs so.
+
+Forced-offset calibration
+   The first trim deck calibrated the forced current by dc sweeps of 81
+   points at each read. Every point needed gmin stepping, which the detector
+   causes (the same sweep with the detector replaced by resistors converged
+   directly), and each sweep took 22 to 42 s. The detector output and the
+   latch inputs are now read from each trial's operating point, with one
+   operating point without forced current a read.
 
 Noise plot
    The slice bench first read the integrated noise from the plot named

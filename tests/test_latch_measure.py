@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases"
 
 def log(**changes):
     values = {"offset_mv": -5.26, "t_decide_1mv_ns": 0.71, "first_decision": 1.0, "swing_minus_mv": -1.0,
-              "swing_plus_mv": 1.0, "i_latch_ua": 0.16}
+              "swing_plus_mv": 1.0, "i_latch_ua": 0.16, "undecided_trials": 0.0}
     return values | changes
 
 
@@ -34,6 +34,11 @@ def test_swing_of_one_millivolt_either_side(name, value):
         measure.latch_figures(log(**{name: value}))
 
 
+def test_undecided_trial_fails():
+    with pytest.raises(MeasureError, match="between the rails"):
+        measure.latch_figures(log(undecided_trials=1.0))
+
+
 def test_decision_time_must_be_positive():
     with pytest.raises(MeasureError, match="not positive"):
         measure.latch_figures(log(t_decide_1mv_ns=-3.0))
@@ -41,8 +46,9 @@ def test_decision_time_must_be_positive():
 
 def test_case_folder():
     found = measure.latch(CASES / "latch_known")
-    assert found["t_decide_1mv_ns"] > 0
-    assert found["offset_det_uv"] == pytest.approx(found["offset_mv"] / measure.NOMINAL_GAIN * 1e3)
+    assert found["offset_mv"] == pytest.approx(-0.41119, abs=1e-5)
+    assert found["offset_det_uv"] == pytest.approx(-0.41119 / 52.6 * 1e3, abs=1e-3)
+    assert found["t_decide_1mv_ns"] == pytest.approx(3.478)
 
 
 def test_missing_figure_fails(tmp_path):

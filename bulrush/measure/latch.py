@@ -15,11 +15,14 @@ from .wrdata import MeasureError
 NOMINAL_GAIN = 52.6
 SWING_MV = 1.0
 SWING_TOLERANCE = 0.05
-NAMES = ["offset_mv", "t_decide_1mv_ns", "first_decision", "swing_minus_mv", "swing_plus_mv", "i_latch_ua"]
+NAMES = ["offset_mv", "t_decide_1mv_ns", "first_decision", "swing_minus_mv", "swing_plus_mv", "i_latch_ua",
+         "undecided_trials"]
 
 
 def latch_figures(log):
     """Offset in mV at the latch inputs and in uV at the detector output, and the slower of the two decisions."""
+    if log["undecided_trials"] != 0:
+        raise MeasureError(f"dout sat between the rails at the end of {log['undecided_trials']:g} search trials")
     if log["first_decision"] != 1:
         raise MeasureError("the first decision, 1 mV above the flip, is not 1, so the next one does not start from 1")
     for name, sign in (("swing_minus_mv", -1), ("swing_plus_mv", 1)):

@@ -20,8 +20,8 @@ TRIM_SUPPLY = 1.8
 # stages of the trim deck after the null: (supply, True for the trimmed code, False for code -2)
 READS = {1: (1.62, True), 2: (1.62, False), 3: (1.98, True), 4: (1.98, False)}
 ZERO_CODE = -2
-# two of the deck's 0.1 mV steps at the latch inputs, about 4 uV at the detector output
-BRACKET = 0.2e-3
+# the deck's 0.2 mV resolution at the latch inputs, about 4 uV at the detector output, and room for rounding
+BRACKET = 0.25e-3
 TRIAL_COLUMNS = ["trial", "stage_run", "code_run", "half_run", "current_run", "dout_run", "supply_run", "temp_run",
                  "det_run", "latch_run"]
 
