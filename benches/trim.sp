@@ -39,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 save v(dout) v(vdd) v(xrx.amp2p) v(xrx.amp2n) v(xrx.detp) v(xrx.detn) v(temperature)
 
-* the latch's decision turns on differences of tens of uV at its inputs
+* at the default reltol the integration error moves the latch's flip by up to 100 uV at the detector output
 option reltol=1e-5
 
 * search state and records, kept in the constant plot
@@ -60,7 +60,6 @@ let stage_det = vector(5)
 let stage_latch = vector(5)
 let stage = 0
 let estimate = 0
-let slope = 0
 let position = 0
 let target = 0
 let stride = 0

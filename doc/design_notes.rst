@@ -165,13 +165,15 @@ Latch offset
    pair at W 2 um, L 0.5 um, the latch's input-referred offset was 17.7 mV
    one sigma (latch bench, 16 samples at tt), 336 uV at the detector output.
    In the receiver the decision's offset lay 564 uV below to 695 uV above the
-   stage-2 zero (trim bench at tt, 16 samples at 0 and 70 C). A weaker
-   tail (W 0.42 um, L 1 um), which runs the input pair at a higher gm/ID so
-   that it gains more before the regeneration pairs take over, cut the
-   offset to 9.9 mV, and regeneration pairs of W 2 um, L 0.3 um with it to
-   6.4 mV. The input pair is now W 4 um, L 1 um and both regeneration pairs
-   W 4 um, L 0.5 um, which gives 2.8 mV (54 uV at the detector output) and a
-   1 mV decision within 3.8 ns at tt (latch bench, 16 samples at tt).
+   stage-2 zero (trim bench at tt, 16 samples at 0 and 70 C). The short tail
+   sank about 450 uA at full gate drive by the gm/ID tables, which ran the
+   input pair near a gm/ID of 2 /V, so it gained little before the
+   regeneration pairs took over. A tail of W 0.42 um, L 1 um sinks about
+   55 uA, near 8 /V for the pair, and cut the offset to 9.9 mV, and
+   regeneration pairs of W 2 um, L 0.3 um with it to 6.4 mV. The input pair
+   is now W 4 um, L 1 um and both regeneration pairs W 4 um, L 0.5 um, which
+   gives 2.8 mV (54 uV at the detector output) and a 1 mV decision within
+   3.8 ns at tt (latch bench, 16 samples at tt).
 
 Latch bench read
    The first offset search read dout 3.5 ns after the clock edge. With the
