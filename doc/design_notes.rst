@@ -256,6 +256,16 @@ Latch bench read
    search now reads 20 ns after the edge and counts any trial whose dout
    sits between the rails, which fails the run.
 
+Latch power
+   The latch of W 4 um regeneration pairs drew 0.40 to 0.47 uA from the
+   supply against 0.13 to 0.17 uA before, because the gates of each pair
+   load the other's drains and every node is precharged to the supply at
+   each clock. The receiver then drew 14.23 uW (power bench, tt), which with
+   the flow's 1.81 uW estimate of bw_logic passed the 16 uW that the chip
+   listens on. Regeneration pairs of W 2 um, L 0.5 um draw 0.31 to 0.36 uA
+   and give 59.7 uV of latch offset at the detector output one sigma against
+   53.6 uV (latch bench, 16 samples at tt), and the receiver draws 14.12 uW.
+
 Layout
 ------
 

@@ -227,22 +227,46 @@ of signoff/pending that holds it open.
        samples at tt the search's code differed from the static sweep's by
        -3 to +4 codes.
      - blocks a requirement
-     - DR16_FIX
-     - DR16_COVER
+     - The trim bench finds the null through the latch. Each trial is an
+       operating point and one clock edge through the sample clock's kit
+       inverter, with rf_in terminated, and the static code is the largest
+       that decides 1 with half high, where the test-mode search ends. The
+       residual is read by a current forced into the detector output until
+       the latch flips. The StrongARM has a weak tail, an input pair of
+       W 4 um, L 1 um and regeneration pairs of W 2 um, L 0.5 um, so its
+       offset at the detector output is 59.7 uV one sigma (336 uV before).
+     - Rows residual_offset and offset_untrimmed, read at the latch's
+       decision on 16 samples at 0 and 70 C at every corner, and rows
+       latch_offset (one sigma of 16 samples at most 100 uV at the detector
+       output) and latch_decision (1 mV decided within 250 ns) at every
+       corner.
    * - DR17
      - The trim deck trimmed and read each corner at its own supply, while
        the code is found at 27 C and 1.8 V and held across supply and
        temperature.
      - margin risk
-     - DR17_FIX
-     - DR17_COVER
+     - The trim bench finds the code at 27 C and 1.8 V and reads the
+       residual at the run's temperature at 1.62 V and at 1.98 V with that
+       code held. The row takes the worse supply.
+     - Row residual_offset at 0 and 70 C on every corner.
    * - DR18
      - The start-up injected only from 0 V. After a 20 us dip to 1.0 V the
        vb stack reached 90% 62 us after the supply returned at ss_cold, and
        a dip to 0.5 V gave 91 us.
      - blocks a requirement
-     - DR18_FIX
-     - DR18_COVER
+     - The vb feed carries about four times the stack current, and a pmos
+       shunt returns the surplus at the level of a replica of the vb stack
+       in bw_bias. A copy of the shunt pulls the start-up node su low
+       whenever vb is about 50 mV under the replica, so the start-up acts
+       after every dip, and xs1 is a low-threshold device so that the core
+       restarts from a partly charged su. The trim sequencer waits 48 clocks
+       (24 us) before its search, longer than the injected lines take to
+       settle.
+     - Rows bias_startup_dip (every bias current at 90% within 20 us of the
+       supply's return from a 20 us dip to 1.0 V and to 0.5 V) and
+       bias_settle and bias_settle_dip (within 10% of the operating point
+       within the sequencer's 24 us) at every corner, and the planted
+       start-up fault, which fails the dip rows too.
    * - DR19
      - model_step compared the model with the burst's detector step times a
        baseband gain from the same block runs that set the model's stage
@@ -257,8 +281,15 @@ of signoff/pending that holds it open.
        trim statistics (191 of 1000 dies one code off at tt, 207 uV worst at
        27 C) were optimistic.
      - margin risk
-     - DR20_FIX
-     - DR20_COVER
+     - The model splits the .noise estimate at one over the final decision's
+       votes (105 kHz), holds the band below for that many clocks and draws
+       the band above at every clock. The search takes four coarse steps of
+       three votes, a redundant step of one code on 15 votes and the final
+       choice on 19, in the same 64 clocks.
+     - Row model_trim_residual (the largest residual over 1000 model dies at
+       27 C at most 200 uV at tt), the printed rows model_trim_residual_corners
+       and model_trim_off, and the logic bench (nearest code for offsets of
+       0.2, 0.5 and 0.8 step).
    * - DR21
      - A supply ramp from 1.62 to 1.72 V over 1 us during the '0' after the
        first '1' at ss_cold left a '0' margin of 1.67 sigma, and a 1.62 to

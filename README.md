@@ -18,7 +18,7 @@ The detector (bw_detector), the first stage (bw_amp1) and the DAC (bw_dac) are d
 
 ## Threshold code
 
-The DAC code c runs from -16 to +15. With half low its threshold, referred to the detector output, is (c + 2) steps, because three fixed units always sink from the raising output. In normal mode bw_logic drives c = null_code + slice_level, saturated at +15, with slice_level 3. In test mode it raises half, which lowers every threshold by half a step, and searches the code over 64 clocks with nine latch samples a decision, so the search ends on the code whose normal threshold is nearest the offset. Offsets from -14 to +14 steps are covered with the slicing level inside the range.
+The DAC code c runs from -16 to +15. With half low its threshold, referred to the detector output, is (c + 2) steps, because three fixed units always sink from the raising output. In normal mode bw_logic drives c = null_code + slice_level, saturated at +15, with slice_level 3. In test mode it raises half, which lowers every threshold by half a step, waits 48 clocks (24 us) for the bias lines that the start-up pushed above their level, and then searches the code over 64 clocks: four coarse steps of 8, 4, 2 and 1 codes on three latch samples each, a redundant step of one code on 15 samples, and the final choice between the code and the one below on 19 samples. The search therefore ends on the code whose normal threshold is nearest the offset, unless the noise turns its last two decisions. Offsets from -14 to +14 steps are covered with the slicing level inside the range.
 
 | Figure | Value | Run |
 |---|---|---|
