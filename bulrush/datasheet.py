@@ -177,6 +177,7 @@ CORE_SOURCE = "transistors, drawn core extracted"
 CORE = ("bw_detector", "bw_amp1", "bw_dac")
 ROW_SOURCES = {"model_pattern": "model", "sensitivity_42dbm": "model", "model_trim_residual": "model",
                "model_trim_residual_corners": "model", "model_trim_off": "model",
+               "latch_offset": "transistors, schematic latch alone", "latch_decision": "transistors, schematic latch alone",
                "model_step": "model against transistors, extracted core",
                "logic_bench": "RTL with the model, Icarus", "logic_reset": "RTL, Icarus"}
 
@@ -215,7 +216,8 @@ def results(values_csv, rows):
                 value = float(record["value"])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: {record['value']!r} is not a number") from None
-            corner = record["where"].split()[0] if record["where"].strip() else ""
+            # a statistic's place reads "tt, sigma of 16 samples"
+            corner = record["where"].replace(",", " ").split()[0] if record["where"].strip() else ""
             collected.setdefault(record["row"], {}).setdefault(corner, []).append((value, record["unit"], record["netlist"]))
     table = {}
     for row, corners in collected.items():
@@ -231,12 +233,16 @@ def results(values_csv, rows):
 def core_extracted(folder):
     """True when every transistor run of the folder simulated the drawn core from Magic's extraction.
 
-    Command benches with no cells (logic, flow) leave a cells.spice with no subcircuit, and are passed over.
+    Command benches with no cells (logic, flow) leave a cells.spice with no subcircuit, and are passed over, and so
+    is a block bench whose cells hold none of the drawn core (the latch bench).
     """
     texts = [path.read_text() for path in sorted((Path(folder) / "spec").glob("*/*/cells.spice"))]
     texts = [text for text in texts if ".subckt" in text.lower()]
     if not texts:
         raise MeasureError(f"{folder}: no run's cells.spice with a subcircuit")
+    texts = [text for text in texts if any(f".subckt {cell}" in text.lower() for cell in CORE)]
+    if not texts:
+        raise MeasureError(f"{folder}: no run simulated the drawn core")
     return all(all(f"* {cell}, extracted by Magic" in text for cell in CORE) for text in texts)
 
 

@@ -37,8 +37,8 @@ Operating conditions
      - 2 MHz, four samples a bit, rising edge decides
    * - Listening power of bw_rx
      - at most 16 uW at typical process, 1.8 V and 27 C
-   * - Time from power-up to a trim
-     - at least 50 us, so that every bias line has settled
+   * - Time from power-up or a supply dip to a trim
+     - none, because bw_logic waits 24 us after test_en before it searches
 
 Ports
 -----
@@ -115,20 +115,52 @@ side. dout is sampled through a two-flop synchroniser, and the matcher compares
 the last eight bits with pattern only on the clocks two after the latest rise
 of dout, modulo four, which places each bit's sample in its settled half.
 
+The start-up of the bias acts after a power-up and again whenever vb falls
+about 50 mV below a replica of its stack, as it does when the main radio's
+transmit burst pulls the supply down. After a 20 us dip to 1.0 V or 0.5 V
+every bias current is back at 90% of its operating point within 20 us of the
+supply's return and within 10% of it within 24 us (rows bias_startup_dip and
+bias_settle_dip). No row covers slicing while the bias recovers.
+
 Trim
 ----
 
-The tester terminates rf_in in 50 ohm, waits at least 50 us after power-up,
-and raises test_en. bw_logic raises half, which lowers every threshold by half
-a step, and searches the code from the most significant bit down over 64
-clocks. Each of the five decisions is a majority of nine synchronised latch
-samples after a settling wait (seven clocks for the first decision, three for
-the others). The search ends on the code whose normal threshold is nearest the
-offset. Five clocks later the code has been shifted out on test_out with
-test_valid high. The tester stores it, drops test_en and feeds it back on
-null_code. The noise at the latch is about two thirds of a step rms, so a die
-whose offset lies near the middle between two codes can trim to either of
-them. The trim statistics below show how often.
+The tester terminates rf_in in 50 ohm and raises test_en. bw_logic raises
+half, which lowers every threshold by half a step, and holds its first trial
+code for 48 clocks (24 us), so that the bias lines which the start-up pushes
+above their level after a power-up or a supply dip have settled. It then
+searches the code over 64 clocks in six steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Move
+     - Latch samples
+   * - 1 to 4
+     - 8, 4, 2 and 1 codes up or down
+     - 3 each
+   * - 5
+     - 1 code up or down, which takes back a wrong coarse step
+     - 15
+   * - 6
+     - the code or the one below
+     - 19
+
+Each step waits three clocks for the DAC, the synchroniser and the latch
+before its votes count. The search ends on the code whose normal threshold is
+nearest the offset. Five clocks later the code has been shifted out on
+test_out with test_valid high. The tester stores it, drops test_en and feeds
+it back on null_code, and the matcher stays blank for 32 clocks after test
+mode.
+
+The noise at the latch is about two thirds of a step rms, so a die whose
+offset lies near the middle between two codes can trim to either of them.
+The model draws the noise below one over the last step's samples (105 kHz)
+once for that many clocks and the rest at every clock, both estimated from
+.noise, because the low band is common to the samples of a step. The trim
+statistics below show how often a die ends one code off and how large its
+residual is.
 
 Results
 -------
@@ -202,5 +234,7 @@ Limitations
 The items that are not met or not built stand in signoff/pending, which CI
 prints. They include the -42 dBm stretch sensitivity, which the model misses,
 a front end tuned on the schematic detector's gate load, whose peak the
-extracted gate wiring moves to about 2.35 GHz, and a slice bench whose
-default time step reads the detector step low.
+extracted gate wiring moves to about 2.35 GHz, a slice bench whose default
+time step reads the detector step low, a model step compared with block runs
+rather than the whole receiver, and margins that the supply can move while it
+ramps.

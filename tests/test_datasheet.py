@@ -96,3 +96,30 @@ def test_core_check_passes_over_a_run_with_no_cells(tmp_path):
     logic.mkdir(parents=True)
     (logic / "cells.spice").write_text("* The cells of bench logic\n")
     assert datasheet.core_extracted(tmp_path)
+
+
+def test_core_check_passes_over_a_block_bench_without_the_core(tmp_path):
+    text = "".join(f"* {cell}, extracted by Magic\n.subckt {cell}\n.ends\n" for cell in datasheet.CORE)
+    run_with_cells(tmp_path, text)
+    latch = tmp_path / "spec" / "latch" / "tt_sample_1"
+    latch.mkdir(parents=True)
+    (latch / "cells.spice").write_text("* bw_latch\n.subckt bw_latch inp inn clk dout vdd vss\n.ends\n")
+    assert datasheet.core_extracted(tmp_path)
+
+
+def test_core_check_without_a_core_run_fails(tmp_path):
+    latch = tmp_path / "spec" / "latch" / "tt_sample_1"
+    latch.mkdir(parents=True)
+    (latch / "cells.spice").write_text("* bw_latch\n.subckt bw_latch inp inn clk dout vdd vss\n.ends\n")
+    with pytest.raises(MeasureError, match="drawn core"):
+        datasheet.core_extracted(tmp_path)
+
+
+def test_results_read_the_corner_of_a_statistic(tmp_path):
+    rows = {"latch_offset": ("max", 100.0, False)}
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "latch_offset,\"tt, sigma of 16 samples\",59.7,uV,schematic\n"
+                                         "latch_offset,\"ff_hot, sigma of 16 samples\",67.2,uV,schematic\n")
+    table = datasheet.results(tmp_path / "values.csv", rows)
+    assert table["latch_offset"]["tt"][0] == 59.7
+    assert table["latch_offset"]["ff_hot"][0] == 67.2
