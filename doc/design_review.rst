@@ -239,7 +239,9 @@ of signoff/pending that holds it open.
        decision on 16 samples at 0 and 70 C at every corner, and rows
        latch_offset (one sigma of 16 samples at most 100 uV at the detector
        output) and latch_decision (1 mV decided within 250 ns) at every
-       corner.
+       corner. In the sign-off run of commit 31a0fec residual_offset was at
+       most 124.2 uV and the latch's share of the offset at the decision
+       -99 to +127 uV at tt.
    * - DR17
      - The trim deck trimmed and read each corner at its own supply, while
        the code is found at 27 C and 1.8 V and held across supply and
@@ -248,7 +250,8 @@ of signoff/pending that holds it open.
      - The trim bench finds the code at 27 C and 1.8 V and reads the
        residual at the run's temperature at 1.62 V and at 1.98 V with that
        code held. The row takes the worse supply.
-     - Row residual_offset at 0 and 70 C on every corner.
+     - Row residual_offset at 0 and 70 C on every corner, at most
+       124.2 uV in the sign-off run of commit 31a0fec.
    * - DR18
      - The start-up injected only from 0 V. After a 20 us dip to 1.0 V the
        vb stack reached 90% 62 us after the supply returned at ss_cold, and
@@ -266,7 +269,9 @@ of signoff/pending that holds it open.
        supply's return from a 20 us dip to 1.0 V and to 0.5 V) and
        bias_settle and bias_settle_dip (within 10% of the operating point
        within the sequencer's 24 us) at every corner, and the planted
-       start-up fault, which fails the dip rows too.
+       start-up fault, which fails the dip rows too. In the sign-off run of
+       commit 31a0fec the dips gave 9.15 us at most to 90% and 22.33 us to
+       settle, both at ss_cold after the dip to 0.5 V.
    * - DR19
      - model_step compared the model with the burst's detector step times a
        baseband gain from the same block runs that set the model's stage
@@ -289,7 +294,9 @@ of signoff/pending that holds it open.
      - Row model_trim_residual (the largest residual over 1000 model dies at
        27 C at most 200 uV at tt), the printed rows model_trim_residual_corners
        and model_trim_off, and the logic bench (nearest code for offsets of
-       0.2, 0.5 and 0.8 step).
+       0.2, 0.5 and 0.8 step). In the sign-off run of commit 31a0fec the
+       largest residual was 182.3 uV at tt with 18.8% of the dies one code
+       off.
    * - DR21
      - A supply ramp from 1.62 to 1.72 V over 1 us during the '0' after the
        first '1' at ss_cold left a '0' margin of 1.67 sigma, and a 1.62 to

@@ -1,8 +1,8 @@
 # bulrush-wake
 
-bulrush-wake is a 2.44 GHz on-off-keyed wake-up receiver for a sky130 wearable patch chip. It listens continuously on about 13 uW, slices OOK wake-up bits at 500 kb/s and -38 dBm from a 50 ohm antenna, and hands each decision to the chip's logic, which matches an 8-bit pattern so that the main radio can sleep. A production tester trims the slicing threshold through a test mode.
+bulrush-wake is a 2.44 GHz on-off-keyed wake-up receiver for a sky130 wearable patch chip. It listens continuously on 15.9 uW at typical, 14.1 uW of it in the receiver and the rest in its logic, slices OOK wake-up bits at 500 kb/s and -38 dBm from a 50 ohm antenna, and hands each decision to the chip's logic, which matches an 8-bit pattern so that the main radio can sleep. A production tester trims the slicing threshold through a test mode.
 
-A passive front end (series match inductor, shunt MIM capacitor and a centre-tapped balun, chosen by the two-port kQ-product method) steps the antenna signal up into a gate-driven subthreshold NMOS envelope detector. An undriven replica of the detector gives the reference, so detector and replica form a differential baseband pair. Two open-loop stages with res_high_po loads amplify it, a 31-unit thermometer DAC with a fixed midscale shift moves the slicing threshold at the stage-1 outputs, and a StrongARM latch clocked at 2 MHz slices it. A weak-inversion beta multiplier with start-up feeds every block, the detector's vb stack included.
+A passive front end (series match inductor, shunt MIM capacitor and a centre-tapped balun, chosen by the two-port kQ-product method) steps the antenna signal up into a gate-driven subthreshold NMOS envelope detector. An undriven replica of the detector gives the reference, so detector and replica form a differential baseband pair. Two open-loop stages with res_high_po loads amplify it, a 31-unit thermometer DAC with a fixed midscale shift moves the slicing threshold at the stage-1 outputs, and a StrongARM latch clocked at 2 MHz slices it. A weak-inversion beta multiplier with start-up feeds every block, the detector's vb stack included, and its start-up acts again whenever vb falls after a supply dip.
 
 ```
  rf_in ─ bw_match ─ bw_balun ═╤═ bw_detector ══ bw_amp1 ══╤══ bw_amp2 ══ bw_latch ─ dout ─ bw_logic ─ wake
@@ -22,44 +22,53 @@ The DAC code c runs from -16 to +15. With half low its threshold, referred to th
 
 | Figure | Value | Run |
 |---|---|---|
-| DAC step, nominal die | 173.3 uV largest, 165.2 uV smallest | dac bench at tt, extracted core, no mismatch (`signoff sim signoff/bulrush.toml dac --corner tt --samples 0`) |
-| untrimmed offset, one sigma | 0.61 mV | trim bench at tt and 0 C, 16 fixed-seed samples, extracted core (`signoff sim signoff/bulrush.toml trim --corner tt`) |
+| DAC step, nominal die | 173.3 uV largest, 165.2 uV smallest | dac bench at tt, extracted core, no mismatch (`signoff sim signoff/bulrush.toml dac --corner tt --samples 0` on commit b8bc5f9) |
+| untrimmed offset at the latch's decision, one sigma | 0.68 mV | trim bench at tt and 0 C, 16 fixed-seed samples, extracted core, in the sign-off run of commit 31a0fec |
 | offset range covered | 14 steps of either sign, 2.4 mV at ff_hot | range rows below |
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit e0a761d (`signoff run signoff/bulrush.toml`, part of `make check`, run by `bash .ci/run` on a clean clone with an empty HOME), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C). The run ended SIGNOFF PASS on the receiver and on each drawn cell. Transistor rows simulate the drawn core (detector, first stage, DAC) from its Magic extraction and the other blocks from their schematics; model rows run the real-number model; logic rows run bw_logic in Icarus or through the flow. Where a row has conditions or samples, the worst is given. doc/datasheet_results.rst has the same figures, generated from the run's values.
+Every figure below comes from the whole sign-off run of commit 31a0fec (`signoff run signoff/bulrush.toml`, part of `make check`, run by `bash .ci/run` on a clean clone with an empty HOME), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), unless a row says otherwise. The run ended SIGNOFF PASS on the receiver and on each drawn cell. Transistor rows simulate the drawn core (detector, first stage, DAC) from its Magic extraction and the other blocks from their schematics; the latch rows simulate the latch schematic alone; model rows run the real-number model; logic rows run bw_logic in Icarus or through the flow. Where a row has conditions or samples, the worst is given. doc/datasheet_results.rst has the same figures, generated from the run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | slice_tt, slice: bit errors, 0 1011 0 at 500 kb/s and -38 dBm, k_couple -0.05, 0, 0.05 | 0 | 0 | 0 | 0 | transistors |
-| margin_one: smallest decided '1' over the threshold, same runs | at least 3.1 sigma | 4.51 | 5.21 | 3.51 | transistors |
-| margin_zero: smallest decided '0' under the threshold, same runs | at least 3.1 sigma | 4.78 | 5.23 | 4.22 | transistors |
+| margin_one: smallest decided '1' over the threshold, same runs | at least 3.1 sigma | 4.62 | 5.33 | 3.59 | transistors |
+| margin_zero: smallest decided '0' under the threshold, same runs | at least 3.1 sigma | 4.88 | 5.33 | 4.32 | transistors |
 | range_slice: bit errors with an offset of -2.2 and +2.2 mV to null | 0 | | | 0 | transistors |
-| range_margin_one, range_margin_zero: the same runs | at least 3.1 sigma | | | 3.19, 3.56 | transistors |
-| residual_offset: 27 C static trim, at 0 and 70 C, 16 samples | at most 250 uV | 99.6 | 100.5 | 95.3 | transistors |
-| offset_untrimmed (printed) | none | 1117 | 1120 | 1114 | transistors |
-| dac_lsb: largest step on 16 samples, referred to the detector output | at most 200 uV | 183.8 | | | transistors |
-| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.96 | -9.49 | -10.47 | transistors |
-| bias_startup: the last bias current at 90% after a 1 us ramp | at most 20 us | 5.75 | 7.18 | 4.53 | transistors |
+| range_margin_one, range_margin_zero: the same runs | at least 3.1 sigma | | | 3.27, 3.64 | transistors |
+| residual_offset: at the latch's decision, code found at 27 C and 1.8 V, read at 0 and 70 C at 1.62 and 1.98 V, 16 samples | at most 250 uV | 124.2 | 119.6 | 121.2 | transistors |
+| offset_untrimmed (printed): at the latch's decision, same runs | none | 1410 | 1413 | 1407 | transistors |
+| latch_offset: latch offset over the nominal gain of 52.6, one sigma of 16 samples | at most 100 uV | 59.7 | 53.5 | 67.2 | latch schematic alone |
+| latch_decision: clock edge to dout for 1 mV beyond the flip, 16 samples | at most 250 ns | 2.78 | 4.26 | 2.11 | latch schematic alone |
+| dac_lsb: largest step on 16 samples, referred to the detector output | at most 200 uV | 184.6 | | | transistors |
+| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.96 | -9.49 | -10.48 | transistors |
+| bias_startup: the last bias current at 90% after a 1 us ramp | at most 20 us | 4.76 | 5.92 | 3.73 | transistors |
+| bias_startup_dip: the same after the supply returns from 20 us at 1.0 V or 0.5 V | at most 20 us | 6.03 | 9.15 | 4.60 | transistors |
+| bias_settle: every bias current within 10% of its operating point after the ramp | at most 24 us | 16.50 | 18.07 | 15.78 | transistors |
+| bias_settle_dip: the same after each dip | at most 24 us | 18.23 | 22.33 | 16.98 | transistors |
 | ref_loop: phase margin of the flat DAC reference loop | at least 45 deg | 63.6 | 67.0 | 59.5 | transistors |
-| power: listening, clock and bw_logic running | at most 16 uW | 13.07 | | | transistors, logic through d_cosim |
-| trim_mode_residual: bw_logic's search on the receiver, read through the latch at 27 C, 2 samples | at most 250 uV | 66.6 | 82.2 | 73.5 | transistors, logic through d_cosim |
-| trim_mode_code (printed): shifted-out code less the static sweep's code | none | -1 to 3 | 0 to 3 | -1 to 4 | transistors, logic through d_cosim |
+| power: listening, clock and bw_logic running | at most 16 uW | 14.12 | | | transistors, logic through d_cosim |
+| trim_mode_residual: bw_logic's search on the receiver, read through the latch at 27 C, 2 samples | at most 250 uV | 75.9 | 62.4 | 85.8 | transistors, logic through d_cosim |
+| trim_mode_code (printed): shifted-out code less the trim_mode bench's static code | none | 0 | 0 | 1 | transistors, logic through d_cosim |
 | model_pattern: bw_logic flags the full 8-bit pattern at -38 dBm around the model | at least 1 | 1 | 1 | 1 | model |
-| model_step: model's baseband step against a transistor burst | at most 15 % | 4.16 | 4.12 | 4.47 | model against transistors |
-| sensitivity_42dbm (stretch): bit error rate at -42 dBm, 10,000 bits | at most 0.001 | 0.087 | 0.041 | 0.192 | model, noise estimated from .noise |
+| model_step: model's baseband step against a transistor burst | at most 15 % | 4.29 | 4.22 | 4.66 | model against transistors |
+| model_trim_residual: largest residual of bw_logic's search over 1000 model dies at 27 C | at most 200 uV | 182.3 | 165.6 (printed) | 162.7 (printed) | model |
+| model_trim_off (printed): share of those dies not on the nearest code | none | 0.188 | 0.172 | 0.195 | model |
+| sensitivity_42dbm (stretch): bit error rate at -42 dBm, 10,000 bits | at most 0.001 | 0.083 | 0.034 | 0.184 | model |
 | logic_bench: failures of the self-checking bench | 0 | 0 | | | logic with the model, Icarus |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| logic_setup_slack, logic_hold_slack: slow and fast corners, 5% derate | at least 0 ns | 194.56, 0.21 | | | flow, routed layout |
+| logic_setup_slack, logic_hold_slack: slow and fast corners, 5% derate | at least 0 ns | 194.4, 0.19 | | | flow, routed layout |
 | logic_route: routing violations | 0 | 0 | | | flow, routed layout |
-| logic_power: flow estimate at typical, 1.8 V and 27 C | at most 2 uW | 1.87 | | | flow, routed layout |
+| logic_power: flow estimate at typical, 1.8 V and 27 C | at most 2 uW | 1.81 | | | flow, routed layout |
 
-After that run the trim bench was changed to do what the receiver does: it ends on the code that the test-mode search ends on, the largest whose half-lowered threshold lies below the offset, and reads the offsets after and before trim with half low, where the run of e0a761d took the code nearest zero with half high and read both with half high. At tt alone (`signoff sim signoff/bulrush.toml trim --corner tt`, 16 samples at 0 and 70 C) residual_offset is then at most 114.4 uV and offset_untrimmed 18 to 1027 uV; the other corners of the changed bench run in the next whole sign-off run.
+The latch rows ran at tt alone in that run. They were then given every corner, and the ss_cold and ff_hot figures above come from `signoff sim signoff/bulrush.toml latch` at the three corners on commit b8bc5f9, with the same circuits. The transistors draw 14.12 uW and the flow estimates bw_logic at 1.81 uW, so the chip listens on 15.93 uW at tt.
 
-The stretch row sensitivity_42dbm is missed: about 1e-3 is reached near -41 dBm at tt (doc/datasheet_sensitivity.png). The rows with samples (dac_lsb) run them at tt, as the locked limits set. At tt the slice bench found the null at code -2, sliced at code 1, and measured a gain of 52.6 from the detector output to the latch input and a noise estimate of 109 uV rms there over 1 kHz to 1 GHz (102 uV at ss_cold and 119 uV at ff_hot). The kQ tool gives 40.0 mV peak differential at the gates at nominal and 36.4 mV in its worst case over the MIM corners of the kit, gate load at 10% and k_couple of -0.05, 0 and 0.05, with S11 of -11.3 dB at nominal (`python3 -m bulrush.kq choose`); with the drawn detector's wiring the model bench's transistor burst reads 37.0 mV at tt, which signoff/pending records. The start-up injection leaves the vb stack and the DAC units above their level for a while, and they return within 10% of their operating points 29 to 35 us after the ramp (t_settle_us of the startup bench), which signoff/pending records.
+The residual is read through the latch: each trial is an operating point and one clock edge, the code is the one on which the test-mode search ends, found at 27 C and 1.8 V, and the residual is the offset at which the latch flips with that code held, read at both supply ends and referred to the detector output. The untrimmed offset at the latch's decision is 680 uV one sigma at tt and 0 C over the 16 samples. Of that, the latch's own share lies between -99 and +127 uV at the detector output (trim bench, tt), where the minimum-size latch of the third release gave -564 to +695 uV.
 
-Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. The range rows force an offset of plus and minus 2.2 mV at the detector output (3.6 sigma of the trim samples) on the nominal die. The same pattern at -10 dBm, with the clock-to-bit phase stepped by 0.1 us at ss_cold, is run among the crossings (doc/crossings.rst) and not in CI, because one such run takes about 45 minutes of a core: it gives no bit error at any phase and a '0' margin of 4.7 sigma at the worst phase, with the bits 0.4 us late.
+The stretch row sensitivity_42dbm is missed: about 1e-3 is reached near -41 dBm at tt (doc/datasheet_sensitivity.png). The rows with samples run them at tt unless they name their corners. At tt the slice bench found the null at code -2, sliced at code 1, and measured a gain of 52.6 from the detector output to the latch input and a noise estimate of 107 uV rms there over 1 kHz to 1 GHz (100 uV at ss_cold and 117 uV at ff_hot). The model splits that estimate at 105 kHz, one over the samples of the search's last step: 25.4 uV below, drawn once for 19 clocks, and 105.8 uV above, drawn at every clock, at tt (model bench). The kQ tool gives 40.0 mV peak differential at the gates at nominal and 36.4 mV in its worst case over the MIM corners of the kit, gate load at 10% and k_couple of -0.05, 0 and 0.05, with S11 of -11.3 dB at nominal (`python3 -m bulrush.kq choose`); with the drawn detector's wiring the model bench's transistor burst reads 37.0 mV at tt, which signoff/pending records.
+
+Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. The range rows force an offset of plus and minus 2.2 mV at the detector output (3.2 sigma of the trim samples read at the decision) on the nominal die. The same pattern at -10 dBm, with the clock-to-bit phase stepped by 0.1 us at ss_cold, is run among the crossings (doc/crossings.rst) and not in CI, because one such run takes about 45 minutes of a core: it gives no bit error at any phase and a '0' margin of 4.7 sigma at the worst phase, with the bits 0.4 us late. The crossings were not run again on this receiver.
 
 Each drawn cell is also signed off alone by its own configuration, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in netgen:
 
@@ -69,7 +78,7 @@ Each drawn cell is also signed off alone by its own configuration, with zero DRC
 | bw_amp1 | 5569 um^2 | 182 fF | stage-1 output pole with the stage-2 and DAC loads, at least 1.2 MHz | 2.68 MHz at ss_cold |
 | bw_dac | 204.2 x 56.0 um | 787 fF | largest step of the output current between adjacent codes at 80 nA, 3.20 to 3.76 nA | 3.64 nA at ff_hot |
 
-The planted layout fault (tests/faults/layout_dac_drain_on_neighbour_pair.patch, one unit's drain on the neighbouring switch pair) is caught by LVS, and the planted start-up fault (the injector on the mirror gate) fails bias_startup at every corner. The pictures are doc/layout_detector.png, doc/layout_amp1.png and doc/layout_dac.png.
+The planted layout fault (tests/faults/layout_dac_drain_on_neighbour_pair.patch, one unit's drain on the neighbouring switch pair) is caught by LVS, and the planted start-up fault (the injector on the mirror gate) fails bias_startup at every corner, and the dip rows with it. The pictures are doc/layout_detector.png, doc/layout_amp1.png and doc/layout_dac.png.
 
 The planted model fault (tests/faults/bias_dac_reference_width.patch, the output device of the DAC reference drawn four times as wide, so every DAC step is four times too large) fails model_pattern at every corner, and the planted logic fault (tests/faults/logic_matcher_on_every_clock.patch, the matcher's bit register loaded on every clock) fails logic_bench.
 
@@ -124,23 +133,24 @@ On a fresh machine, from the project's root:
 
 ## CPU time
 
-Wall time of each run in the whole run of `bash .ci/run` on a clean clone of commit e0a761d, on 8 cores with every core busy, read from the times of each run folder's files. A busy machine slows each ngspice run about twice against a run alone. The whole CI run took 76 min of wall time, of which the sign-off's rows took 66 min, so it misses the 30 minutes that CI aims at (signoff/pending, ci_time).
+`time bash .ci/run` on a clean clone of commit 31a0fec with an empty HOME, on an otherwise idle machine of 8 cores, took 31.5 min of wall time and 201 CPU-minutes (199.0 min user and 2.1 min system), so it misses the 30 minutes that CI aims at by 1.5 min (signoff/pending, ci_time). The table gives the wall time of each run of the sign-off, read from the times of its run folder's files, with every core busy; a busy machine slows each ngspice run against a run alone. The planted faults took 4.0 min in all.
 
 | Bench | Runs in CI | Wall time a run | Wall time in all |
 |---|---|---|---|
-| slice | 3 corners and 3 couplings, and 2 forced offsets at ff_hot | 22 to 30 min | 309 min |
-| trim | 3 corners, 2 temperatures, 16 samples | up to 1.1 min | 76 min |
-| trim_mode | 3 corners, 2 samples | 8.4 to 9.4 min | 54 min |
-| model | 3 corners, and 3 more for the planted fault | 3.6 to 3.7 min | 22 min |
-| dac | tt, 16 samples | up to 0.7 min | 9 min |
-| flow | once | 4.8 min | 4.8 min |
-| startup, refloop | 3 corners each, and 3 more startup runs for the planted fault | up to 0.6 min | 3 min |
-| s11 | 3 corners, 3 couplings | a few seconds | 0.4 min |
-| power | tt | 0.7 min | 0.7 min |
-| logic | once, and once more for the planted fault | 3 s | 0.1 min |
+| slice | 3 corners and 3 couplings, and 2 forced offsets at ff_hot | 8.1 to 9.2 min | 93.6 min |
+| trim | 3 corners, 2 temperatures, 16 samples | 0.38 to 0.74 min | 51.9 min |
+| trim_mode | 3 corners, 2 samples | 4.7 to 5.2 min | 29.4 min |
+| model | 3 corners, and 3 more for the planted fault | 2.2 to 2.3 min | 6.7 min |
+| dac | tt, 16 samples | 0.26 to 0.40 min | 5.1 min |
+| flow | once | 3.0 min | 3.0 min |
+| startup | 3 corners, a ramp and two dips each, and the same 9 runs for the planted fault | 0.20 to 0.30 min | 2.3 min |
+| latch | tt, 16 samples | 2 to 3 s | 0.5 min |
+| power | tt | 0.28 min | 0.28 min |
+| s11, refloop | 3 corners, s11 at 3 couplings | under 3 s | 0.3 min |
+| logic | once, and once more for the planted fault | 1 s | under 0.1 min |
 | each drawn cell alone | DRC, LVS, extraction and one row at 3 corners | under 1 min | |
 
-The slice bench at -10 dBm takes about 45 minutes a run under the same load, which is why the overload case runs with the crossings and not in CI.
+The latch rows now run at every corner, which adds 32 runs of a few seconds. On one core of an idle machine a trim run takes about 27 s (trim bench at tt). The slice bench at -10 dBm takes about 45 minutes a run under full load, which is why the overload case runs with the crossings and not in CI.
 
 ## Kit
 
