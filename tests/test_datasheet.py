@@ -89,28 +89,25 @@ def test_core_check_without_runs_fails(tmp_path):
         datasheet.core_extracted(tmp_path)
 
 
-def test_core_check_passes_over_a_run_with_no_cells(tmp_path):
-    text = "".join(f"* {cell}, extracted by Magic\n.subckt {cell}\n.ends\n" for cell in datasheet.CORE)
-    run_with_cells(tmp_path, text)
-    logic = tmp_path / "spec" / "logic" / "tt"
-    logic.mkdir(parents=True)
-    (logic / "cells.spice").write_text("* The cells of bench logic\n")
-    assert datasheet.core_extracted(tmp_path)
+EXTRACTED_CORE = "".join(f"* {cell}, extracted by Magic\n.subckt {cell}\n.ends\n" for cell in datasheet.CORE)
+LATCH_ALONE = "* bw_latch\n.subckt bw_latch inp inn clk dout vdd vss\n.ends\n"
 
 
-def test_core_check_passes_over_a_block_bench_without_the_core(tmp_path):
-    text = "".join(f"* {cell}, extracted by Magic\n.subckt {cell}\n.ends\n" for cell in datasheet.CORE)
-    run_with_cells(tmp_path, text)
-    latch = tmp_path / "spec" / "latch" / "tt_sample_1"
-    latch.mkdir(parents=True)
-    (latch / "cells.spice").write_text("* bw_latch\n.subckt bw_latch inp inn clk dout vdd vss\n.ends\n")
+def add_run(folder, bench, text):
+    run = folder / "spec" / bench / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(text)
+
+
+@pytest.mark.parametrize("bench, text", [("logic", "* The cells of bench logic\n"), ("latch", LATCH_ALONE)])
+def test_core_check_passes_over_a_run_without_the_core(tmp_path, bench, text):
+    run_with_cells(tmp_path, EXTRACTED_CORE)
+    add_run(tmp_path, bench, text)
     assert datasheet.core_extracted(tmp_path)
 
 
 def test_core_check_without_a_core_run_fails(tmp_path):
-    latch = tmp_path / "spec" / "latch" / "tt_sample_1"
-    latch.mkdir(parents=True)
-    (latch / "cells.spice").write_text("* bw_latch\n.subckt bw_latch inp inn clk dout vdd vss\n.ends\n")
+    add_run(tmp_path, "latch", LATCH_ALONE)
     with pytest.raises(MeasureError, match="drawn core"):
         datasheet.core_extracted(tmp_path)
 
