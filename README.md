@@ -62,7 +62,7 @@ Every figure below comes from the whole sign-off run of commit 31a0fec (`signoff
 | logic_route: routing violations | 0 | 0 | | | flow, routed layout |
 | logic_power: flow estimate at typical, 1.8 V and 27 C | at most 2 uW | 1.81 | | | flow, routed layout |
 
-The latch rows ran at tt alone in that run. They were then given every corner, and the ss_cold and ff_hot figures above come from `signoff sim signoff/bulrush.toml latch` at the three corners on commit b8bc5f9, with the same circuits. The transistors draw 14.12 uW and the flow estimates bw_logic at 1.81 uW, so the chip listens on 15.93 uW at tt.
+The latch rows ran at tt alone in that run. They were then given every corner, and the ss_cold and ff_hot figures above come from the whole sign-off run of commit 60778e4, with the same circuits, which gave the same figures at tt. The transistors draw 14.12 uW and the flow estimates bw_logic at 1.81 uW, so the chip listens on 15.93 uW at tt.
 
 The residual is read through the latch: each trial is an operating point and one clock edge, the code is the one on which the test-mode search ends, found at 27 C and 1.8 V, and the residual is the offset at which the latch flips with that code held, read at both supply ends and referred to the detector output. The untrimmed offset at the latch's decision is 680 uV one sigma at tt and 0 C over the 16 samples. Of that, the latch's own share lies between -99 and +127 uV at the detector output (trim bench, tt), where the minimum-size latch of the third release gave -564 to +695 uV.
 
@@ -133,7 +133,7 @@ On a fresh machine, from the project's root:
 
 ## CPU time
 
-`time bash .ci/run` on a clean clone of commit 31a0fec with an empty HOME, on an otherwise idle machine of 8 cores, took 31.5 min of wall time and 201 CPU-minutes (199.0 min user and 2.1 min system), so it misses the 30 minutes that CI aims at by 1.5 min (signoff/pending, ci_time). The table gives the wall time of each run of the sign-off, read from the times of its run folder's files, with every core busy; a busy machine slows each ngspice run against a run alone. The planted faults took 4.0 min in all.
+`time bash .ci/run` on a clean clone of commit 31a0fec with an empty HOME, on an otherwise idle machine of 8 cores, took 31.5 min of wall time and 201 CPU-minutes (199.0 min user and 2.1 min system), so it missed the 30 minutes that CI aims at by 1.5 min. The same run on commit 60778e4, whose later changes are the latch rows at every corner and documents, took 28.9 min and 181.6 CPU-minutes (179.5 min user and 2.1 min system) and ended SIGNOFF PASS with the same figures, so the run lies at the 30 minutes and not clearly within them (signoff/pending, ci_time). The table gives the wall time of each run of the sign-off, read from the times of its run folder's files, with every core busy; a busy machine slows each ngspice run against a run alone. The planted faults took 4.0 min in all.
 
 | Bench | Runs in CI | Wall time a run | Wall time in all |
 |---|---|---|---|
@@ -150,7 +150,7 @@ On a fresh machine, from the project's root:
 | logic | once, and once more for the planted fault | 1 s | under 0.1 min |
 | each drawn cell alone | DRC, LVS, extraction and one row at 3 corners | under 1 min | |
 
-The latch rows now run at every corner, which adds 32 runs of a few seconds. On one core of an idle machine a trim run takes about 27 s (trim bench at tt). The slice bench at -10 dBm takes about 45 minutes a run under full load, which is why the overload case runs with the crossings and not in CI.
+The latch rows run at every corner since commit b8bc5f9, which adds 32 runs of a few seconds. On one core of an idle machine a trim run takes about 27 s (trim bench at tt). The slice bench at -10 dBm takes about 45 minutes a run under full load, which is why the overload case runs with the crossings and not in CI.
 
 ## Kit
 
