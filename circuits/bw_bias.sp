@@ -109,7 +109,7 @@ xra41 fr40 vss vss sky130_fd_pr__res_high_po w=0.35 l=139
 * xvq copies xvd and meets a sink of a quarter of its current, so q falls once vb is 50 mV under the replica,
 * and xsl then holds su low until vb is back
 xvq q vg ib_vb ib_vb sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqn q vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a fifth of xvm's length
+xqn q vm vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five times xvm's length, so about a fifth of its current
 xqp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, q reaches only about vb
 xqi qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsl su qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ far stronger than xps
