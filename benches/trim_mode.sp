@@ -34,8 +34,8 @@ bcode force_code 0 v = (-128 * v(force7) + 64 * v(force6) + 32 * v(force5) + 16 
 gforce 0 xrx.detp force_code 0 {force_lsb}
 
 .control
-* trtol stays at 1, as ngspice sets it for the bridges: at 7 the first step of a clock edge lets the
-* sr latch output jump for about 1 ns before the edge, and bw_logic samples that glitch
+* trtol back at 7, which the bridges would cut to 1; the clock carries its fine points at every edge,
+* so no step crosses the start of an edge and dout moves only after it
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout) v(half) v(test_out) v(test_valid) v(test_en) v(force_code) v(xrx.detp)
@@ -44,6 +44,7 @@ save v(clk) v(dout) v(half) v(test_out) v(test_valid) v(test_en) v(force_code) v
 + v(therm11) v(therm12) v(therm13) v(therm14) v(therm15) v(therm16) v(therm17) v(therm18) v(therm19)
 + v(therm20) v(therm21) v(therm22) v(therm23) v(therm24) v(therm25) v(therm26) v(therm27) v(therm28)
 + v(therm29) v(therm30)
+set xtrtol=7
 tran 100n 78.7u
 
 * first point, the operating point with every dac line low, for the comparison with the static deck
