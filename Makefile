@@ -3,7 +3,7 @@ CONFIG := signoff/bulrush.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tables frontend clock layout cosim tester test signoff check bench crossings clean logic flow datasheet
+.PHONY: all tables frontend gateload clock layout cosim tester test signoff check bench crossings clean logic flow datasheet
 
 all: tables frontend clock layout cosim tester
 
@@ -12,6 +12,13 @@ tables:
 
 frontend: tables
 	$(PYTHON) -m bulrush.kq choose --out circuits/frontend_values.spice
+
+# the detector's gate load from the extracted layout, which the kQ tool reads from its committed file;
+# it needs signoff's extraction, so all leaves it out
+GATE_RUN = build/signoff/bulrush.sim.gate_load/spec/gate_load/tt
+gateload: layout
+	signoff sim $(CONFIG) gate_load --corner tt
+	$(PYTHON) -m bulrush.kq gate --run $(GATE_RUN) --out circuits/detector_gate_load.txt
 
 clock:
 	$(PYTHON) -m bulrush.clockwave > benches/clock.sp

@@ -3,14 +3,15 @@
 .subckt bw_detector gp gn vb outp outn ib vdd vss
 
 * detector pair
-* weak inversion at 670 nA each (gm/ID 22), so the hold node's pole clears 2 MHz with the stage-1 gates on it
-* WL 28 um^2 holds the gate load near 70 fF a side for 40 mV from the balun, at 0.64 mV sigma
-xm1 vdd gp outp vss sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm2 vdd gn outp vss sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* weak inversion at 670 nA each, so the hold node's pole clears 2 MHz with the stage-1 gates on it
+* WL 28 um^2 for 0.64 mV sigma; short and wide at that area, because the gate's overlap and inversion charge
+* fall with L, which the front end needs for 40 mV with the drawn wiring on the gates
+xm1 vdd gp outp vss sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xm2 vdd gn outp vss sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * replica pair
-xm3 vdd vb outn vss sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm4 vdd vb outn vss sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm3 vdd vb outn vss sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xm4 vdd vb outn vss sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * tails, two units each, 1.33 uA a side
 * the hold node slews down only on its tail after a strong '1', so the tail current sets the overload recovery
@@ -26,7 +27,7 @@ xm7 ib ib vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=20 ad=0.957 as=0.957 pd=7.18 p
 
 * vb stack, fed with 50 nA from the bias through vb
 * a quarter of a pair device at a thirteenth of its current, so its vgs tracks the pair's
-xm11 vb vb common vss sky130_fd_pr__nfet_01v8 w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xm11 vb vb common vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * narrow and 40 um long in two pieces, so its vgs puts both outputs near 0.7 V and tracks the stage-1 vt
 xm12 common common stack vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm13 stack common vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

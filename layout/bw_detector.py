@@ -6,16 +6,16 @@ from layout import devices
 from layout.devices import label, rect, via
 
 # sizes and counts of circuits/bw_detector.sp
-PAIR_W = 14.0
-PAIR_L = 2.0
-PAIR_FINGERS = 4
+PAIR_W = 28.0
+PAIR_L = 1.0
+PAIR_FINGERS = 2
 TAIL_W = 22.0
 TAIL_L = 20.0
 TAIL_UNITS = 2
 DIODE_W = 3.3
 DIODE_L = 20.0
-STACK_TOP_W = 3.5
-STACK_TOP_L = 2.0
+STACK_TOP_W = 7.0
+STACK_TOP_L = 1.0
 STACK_W = 0.5
 STACK_L = 20.0
 STACK_FINGERS = 2
@@ -27,13 +27,15 @@ PAIR_X = 5.0
 PORT_LENGTH = 1.5
 PORT_MARGIN = 1.5
 BAND_GAP = 0.4
+# under met2's wide-metal width of 3 um, whose spacing rule is wider
+BAND_WIDE = 2.9
 GATE_BUS = 0.5
 GATE_CLEARANCE = 0.3
 VB_BUS = 0.39
 JUMPER = 0.6
 JOIN = 0.3
 TAP = 0.5
-TAP_CLEARANCE = 0.4
+TAP_CLEARANCE = 0.8
 TAIL_TAP_BELOW = 0.75
 TAIL_TAP_ABOVE = 0.6
 TAIL_GAP = 0.6
@@ -135,8 +137,10 @@ def draw_pair(top, y0):
 
     # drain and source bands over the diffusion
     low, high = regions[0].y0, regions[0].y1
-    height = (high - low - 2 * BAND_GAP) / 3
-    bands = {net: (low + order * (height + BAND_GAP), low + order * (height + BAND_GAP) + height)
+    third = (high - low - 2 * BAND_GAP) / 3
+    height = min(third, BAND_WIDE)
+    bands = {net: (low + order * (third + BAND_GAP) + (third - height) / 2,
+                   low + order * (third + BAND_GAP) + (third + height) / 2)
              for order, net in enumerate(("outn", "vdd", "outp"))}
     for index, pad in regions.items():
         band = bands[nets[index]]
