@@ -1,4 +1,4 @@
-bulrush-wake front-end bench: differential gate voltage at -38 dBm from 50 ohm
+bulrush-wake front-end bench: differential gate voltage at -38 dBm from 50 ohm over the band and around it
 .include ../circuits/frontend_values.spice
 .param k_couple=0
 .param rf_dbm=-38
@@ -30,14 +30,24 @@ xbias ib_det ib_amp1 ib_amp2 ib_dac vb vdd 0 bw_bias
 cdout dout 0 5f
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(rf_in) v(port) v(gp) v(gn)
-ac lin 3 2.40g 2.48g
+
+* wide enough that a peak out of the band still lies inside the sweep, at 1 MHz a point
+ac lin 501 2.2g 2.7g
 let vgate_mv = 1000 * mag(v(gp) - v(gn))
 let s11_db = db(2 * v(rf_in) / v(port) - 1)
-let vgate_mv_2400 = vgate_mv[0]
-let vgate_mv_2440 = vgate_mv[1]
-let vgate_mv_2480 = vgate_mv[2]
-let s11_db_2440 = s11_db[1]
-print vgate_mv_2400 vgate_mv_2440 vgate_mv_2480 s11_db_2440
+meas ac peak_mv max vgate_mv from=2.2g to=2.7g
+meas ac peak_hz max_at vgate_mv from=2.2g to=2.7g
+meas ac band_min_mv min vgate_mv from=2.40g to=2.48g
+meas ac band_min_hz min_at vgate_mv from=2.40g to=2.48g
+meas ac vgate_mv_2400 find vgate_mv at=2.40g
+meas ac vgate_mv_2440 find vgate_mv at=2.44g
+meas ac vgate_mv_2480 find vgate_mv at=2.48g
+let peak_ghz = peak_hz / 1e9
+let band_min_ghz = band_min_hz / 1e9
+print peak_ghz peak_mv band_min_mv band_min_ghz vgate_mv_2400 vgate_mv_2440 vgate_mv_2480
+wrdata frontend.txt vgate_mv s11_db
 .endc
 .end

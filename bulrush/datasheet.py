@@ -22,7 +22,7 @@ from .measure.wrdata import MeasureError, read
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-SOURCE_PEAK_V = 2 * (2 * 50 * 10 ** (-38 / 10) * 1e-3) ** 0.5
+BAND_GHZ = (2.40, 2.48)
 
 
 def runs(folder, bench, corner, suffix=""):
@@ -48,21 +48,30 @@ def save(fig, path, name):
     pyplot.close(fig)
 
 
-# s11 and gate voltage over the band, no coupling
+# gate voltage and s11 about the band, no coupling
+
+def gate_curve(run):
+    """Carrier (GHz), gate voltage (mV peak) and S11 (dB) of one frontend run, and the carrier of the largest gate voltage."""
+    table = read(Path(run) / "frontend.txt", needed=["frequency", "vgate_mv", "s11_db"])
+    carrier = numpy.array(table["frequency"]) / 1e9
+    vgate = numpy.array(table["vgate_mv"])
+    return carrier, vgate, numpy.array(table["s11_db"]), float(carrier[numpy.argmax(vgate)])
+
 
 def plot_front_end(folder, out, name):
-    fig, axes = figure("S11 and gate voltage at -38 dBm, extracted core")
-    gate_axes = axes.twinx()
+    fig, axes = figure("Gate voltage and S11 at -38 dBm, extracted core, no coupling")
+    s11_axes = axes.twinx()
+    axes.axvspan(*BAND_GHZ, color="0.9", linewidth=0)
     for corner in CORNERS:
-        table = read(runs(folder, "s11", corner, "k_couple_0.0")[0] / "s11.txt", needed=["frequency", "s11_db", "gate_gain"])
-        frequency = numpy.array(table["frequency"]) / 1e9
-        axes.plot(frequency, table["s11_db"], color=COLOURS[corner], label=corner)
-        gate_axes.plot(frequency, numpy.array(table["gate_gain"]) * SOURCE_PEAK_V * 1e3, color=COLOURS[corner], linestyle="--")
-    axes.axhline(-6, color="0.5", linewidth=0.8)
-    axes.set_xlabel("carrier frequency (GHz)")
-    axes.set_ylabel("S11 (dB), solid")
-    gate_axes.set_ylabel("gate voltage (mV peak), dashed")
-    axes.legend(fontsize=8, loc="lower left")
+        carrier, vgate, s11, peak = gate_curve(runs(folder, "frontend", corner, "k_couple_0.0")[0])
+        axes.plot(carrier, vgate, color=COLOURS[corner], label=f"{corner}, peak at {peak:.3f} GHz")
+        s11_axes.plot(carrier, s11, color=COLOURS[corner], linestyle="--")
+    axes.axhline(30, color="0.5", linewidth=0.8)
+    s11_axes.axhline(-6, color="0.5", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("carrier frequency (GHz), band shaded")
+    axes.set_ylabel("gate voltage (mV peak), solid")
+    s11_axes.set_ylabel("S11 (dB), dashed")
+    axes.legend(fontsize=7, loc="lower left")
     save(fig, out / "datasheet_front_end.png", name)
 
 

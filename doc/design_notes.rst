@@ -297,6 +297,13 @@ Detector rows
    the output columns. The separate tail islands also left n implant gaps
    under the 0.38 um spacing, so one implant now covers the whole tail row.
 
+Wide bands over the detector pair
+   With the pair in 14 um fingers the three met2 bands over it grew to
+   4.4 um, past met2's wide-metal width of 3 um, and both DRC decks flagged
+   their 0.28 um spacing rule against the vb bus (KLayout m2.3ab, Magic
+   met2.3b). Each band is now held at 2.9 um and centred in its third of the
+   fingers (signoff run of signoff/bw_detector.toml).
+
 Benches
 -------
 
@@ -484,6 +491,54 @@ Front end on the drawn detector
    reaches 38.3 mV nominal against the plan's 40 mV, so it refuses every
    choice, and the front end stays as it was, with the case in
    signoff/pending.
+
+Gate load with stage 1
+   The kQ tool's own .ac run of bw_detector left stage 1 off the hold nodes,
+   so outp followed a common-mode drive of the gates, and the drawn detector
+   read 86 fF to ground and 18 fF between the gates. With stage 1 on the
+   outputs they stay nearly still at 2.44 GHz, and the same detector reads
+   116 fF to ground and 2.8 fF between the gates, with the same 122 fF for a
+   differential drive (gate_load bench, extracted detector and stage 1, tt).
+   The tool now tunes on the bench's figures, which ``make gateload`` writes
+   into circuits/detector_gate_load.txt.
+
+Gate wiring and detector pair
+   Tuned on the detector as it was drawn (gate_load bench: 133.5 fF to ground
+   and 4.3 fF between the gates), the kQ tool's best choice gave 38.0 mV at
+   nominal and 34.4 mV in its worst case, against the plan's 40 mV. Three
+   changes were tried, each with the extracted load of the gate_load bench at
+   tt and the tool's search:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Gate load
+        - Nominal
+        - Worst
+      * - pair drawn in two fingers a device in place of four, which halves
+          the gate buses, and the substrate taps 0.8 um off them
+        - 126.6 fF, 3.9 fF
+        - 39.0 mV
+        - 35.3 mV
+      * - on that load, the search widened to a turns ratio of 10 and Lm of
+          0.3 nH, with the nominal shortfall weighted as S11 is
+        - 126.6 fF, 3.9 fF
+        - 39.4 mV
+        - 35.8 mV
+      * - pair and replica at W 28 um, L 1 um (the same 28 um^2) in two
+          fingers of 14 um, and xm11 at W 7 um, L 1 um
+        - 116.1 fF, 2.8 fF
+        - 40.9 mV
+        - 36.9 mV
+
+   The wider search was not kept. The short pair carries less overlap and
+   inversion charge for its area, and its offset did not grow: the trim bench
+   at tt on 16 samples gives 110.1 uV of residual at most and 1308 uV of
+   untrimmed offset at most (564 uV one sigma at 0 C and 1.62 V), against
+   124.2 uV and 1410 uV in the sign-off run of commit 31a0fec. Its step for
+   40 mV at the gates is 2.16 mV where the long pair gave 1.98 mV (detector
+   bench, tt, extracted).
 
 Model speed
    Function calls and automatic tasks cost microseconds each in Icarus, and

@@ -120,3 +120,17 @@ def test_results_read_the_corner_of_a_statistic(tmp_path):
     table = datasheet.results(tmp_path / "values.csv", rows)
     assert table["latch_offset"]["tt"][0] == 59.7
     assert table["latch_offset"]["ff_hot"][0] == 67.2
+
+
+def test_gate_curve_finds_the_peak_in_gigahertz():
+    carrier, vgate, s11, peak = datasheet.gate_curve(CASES / "frontend_known")
+    assert peak == pytest.approx(2.44)
+    assert carrier[0] == pytest.approx(2.30)
+    assert vgate.max() == pytest.approx(40.5)
+    assert s11.min() == pytest.approx(-11.5)
+
+
+@pytest.mark.parametrize("run", ["frontend_garbled", "absent"])
+def test_garbled_or_missing_gate_curve_fails(run):
+    with pytest.raises(MeasureError):
+        datasheet.gate_curve(CASES / run)
