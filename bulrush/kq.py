@@ -597,6 +597,15 @@ def read_gate_load(path=GATE_FILE):
     return _gate_from_figures(values), found[1]
 
 
+def load_change(measured, committed):
+    """Largest relative change, in percent, of the shunt and of the differential gate capacitance."""
+    pairs = [(measured.capacitance, committed.capacitance),
+             (measured.capacitance / 2 + measured.bridge, committed.capacitance / 2 + committed.bridge)]
+    if any(not numpy.isfinite(value) or value <= 0 for pair in pairs for value in pair):
+        raise FrontEndError("a gate capacitance is not a positive number")
+    return max(100 * abs(new - old) / old for new, old in pairs)
+
+
 def _quantity(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     found = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([fpnum]?)\s*", str(text))
@@ -633,6 +642,7 @@ def main(argv=None):
     gate_verb = verbs.add_parser("gate")
     gate_verb.add_argument("--run", help="a gate_load bench run folder; the schematic detector's .ac if left out")
     gate_verb.add_argument("--out", help="the gate-load file to write from --run")
+    gate_verb.add_argument("--against", help="a gate-load file to compare --run with")
     pick = verbs.add_parser("choose")
     pick.add_argument("--gate-capacitance", help="per gate, for example 5f; measured from bw_detector if left out")
     pick.add_argument("--out", default=str(VALUES_FILE))
@@ -672,6 +682,8 @@ def main(argv=None):
                 return 0
             gate = gate_load_from_run(args.run)
             print(f"gate load of {args.run}: {gate.describe()}")
+            if args.against:
+                print(f"load_change_pct = {load_change(gate, read_gate_load(args.against)[0]):.4g}")
             if args.out:
                 write_gate_load(gate, args.out, "the gate_load bench on the extracted detector at tt")
                 print(f"gate load in {args.out}")

@@ -293,6 +293,24 @@ def test_gate_load_file_round_trip(tmp_path):
     assert source == "a known run"
 
 
+def test_load_change_reads_the_shunt_and_the_differential_load():
+    committed = kq.GateLoad(capacitance=100e-15, bridge=5e-15)
+    # shunt 2% up, differential load (55 fF) up by 3 fF
+    measured = kq.GateLoad(capacitance=102e-15, bridge=7e-15)
+    assert kq.load_change(measured, committed) == pytest.approx(100 * 3 / 55, rel=1e-9)
+    assert kq.load_change(committed, measured) == pytest.approx(100 * 3 / 58, rel=1e-9)
+    wider = kq.GateLoad(capacitance=120e-15, bridge=-5e-15)
+    assert kq.load_change(wider, committed) == pytest.approx(20, rel=1e-9)
+    assert kq.load_change(committed, committed) == 0
+
+
+def test_load_change_of_a_broken_load_fails():
+    with pytest.raises(kq.FrontEndError):
+        kq.load_change(kq.GateLoad(capacitance=float("nan")), kq.GateLoad(capacitance=100e-15))
+    with pytest.raises(kq.FrontEndError):
+        kq.load_change(kq.GateLoad(capacitance=100e-15), kq.GateLoad(capacitance=0.0))
+
+
 def test_committed_gate_load_is_the_extracted_detector():
     load, source = kq.read_gate_load()
     assert "extracted" in source
