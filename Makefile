@@ -54,6 +54,7 @@ crossings: all
 RUN ?= $(shell git rev-parse --short HEAD)
 datasheet:
 	$(PYTHON) -m bulrush.datasheet build/signoff/bulrush doc "sign-off run of commit $(RUN)"
+	$(PYTHON) -m bulrush.model.levels build/signoff/bulrush doc/slicing_levels.rst "sign-off run of commit $(RUN)"
 
 # logic bench and reset test in Icarus, one figure each over every run
 # every bench run has the model's noise off, so the bench judges the logic and not the bit error rate

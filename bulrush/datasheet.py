@@ -266,13 +266,21 @@ def results_rst(table, rows, run, core=False):
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
+def arguments(argv, usage):
+    """(RUN_FOLDER, OUT, RUN_NAME) from the command line, or None after printing the usage."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) not in (2, 3):
-        print("usage: python3 -m bulrush.datasheet RUN_FOLDER OUT_FOLDER [RUN_NAME]", file=sys.stderr)
+        print(f"usage: {usage}", file=sys.stderr)
+        return None
+    folder = Path(argv[0])
+    return folder, Path(argv[1]), argv[2] if len(argv) == 3 else f"run in {folder}"
+
+
+def main(argv=None):
+    given = arguments(argv, "python3 -m bulrush.datasheet RUN_FOLDER OUT_FOLDER [RUN_NAME]")
+    if given is None:
         return 2
-    folder, out = Path(argv[0]), Path(argv[1])
-    name = argv[2] if len(argv) == 3 else f"run in {folder}"
+    folder, out, name = given
     out.mkdir(parents=True, exist_ok=True)
     try:
         for plot in (plot_front_end, plot_dac, plot_startup, plot_sensitivity, plot_trim):

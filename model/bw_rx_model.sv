@@ -65,6 +65,8 @@ module bw_rx_model (
   real held_gate = 0.0;
   real held_threshold = 0.0;
   real decision_noise_v = 0.0;
+  // the last decision's input before noise, referred to the detector output
+  real decision_uv = 0.0;
   real low_noise_v = 0.0;
   int low_band_count = 0;
 
@@ -230,6 +232,7 @@ module bw_rx_model (
     if (low_band_count == 0) low_noise_v = (noise_low_uv > 0.0) ? $dist_normal(seed, 0, 1000000) * 1.0e-12 * noise_low_uv : 0.0;
     low_band_count = (low_band_count + 1) % low_band_clocks;
     decision_noise_v = low_noise_v + ((noise_high_uv > 0.0) ? $dist_normal(seed, 0, 1000000) * 1.0e-12 * noise_high_uv : 0.0);
+    decision_uv = stage2_v / (stage1_gain * stage2_gain) * 1.0e6;
     dout <= #(latch_delay_ns) (stage2_v + decision_noise_v * stage1_gain * stage2_gain > 0.0);
   end
 

@@ -79,24 +79,30 @@ module bw_rx_model_bench;
   endtask
 
   // one bit; a bit is wrong when either of its last two samples is, the slice bench's rule
-  task automatic send_bit(input logic value, output logic wrong);
+  // margin_uv is the nearer of those two decisions to the threshold before noise, positive on the bit's side
+  task automatic send_bit(input logic value, output logic wrong, output real margin_uv);
     logic third, fourth;
+    real third_uv;
     rf_on = value;
     #(FIRST_EDGE_NS + 2.0 * BIT_NS / 4.0 + READ_DELAY_NS) third = dout;
+    third_uv = receiver.decision_uv;
     #(BIT_NS / 4.0) fourth = dout;
     wrong = (third !== value) || (fourth !== value);
+    margin_uv = value ? ((third_uv < receiver.decision_uv) ? third_uv : receiver.decision_uv)
+                      : -((third_uv > receiver.decision_uv) ? third_uv : receiver.decision_uv);
     #(BIT_NS - FIRST_EDGE_NS - 3.0 * BIT_NS / 4.0 - READ_DELAY_NS);
   endtask
 
   task automatic send_zeros(input int count);
     logic wrong;
-    repeat (count) send_bit(1'b0, wrong);
+    real margin_uv;
+    repeat (count) send_bit(1'b0, wrong, margin_uv);
   endtask
 
   // modes
   string mode, path;
-  int code, file, line_count, die, bits, errors, bit_seed, count, frame_wakes;
-  real value, hz, dbm;
+  int code, file, line_count, die, bits, errors, bit_seed, count, frame_wakes, level, ones, one_errors;
+  real value, hz, dbm, margin_uv, margin_one_uv, margin_zero_uv, before_ns, on_ns, read_ns;
   logic wrong, bit_value;
 
   initial begin
@@ -105,16 +111,21 @@ module bw_rx_model_bench;
     reset_logic();
 
     // null_code -5 with slice level 3 puts code -2 on the dac, whose threshold is zero
+    // the reads and the keying are timed from the start of a bit as the transistor burst's are from its start
     if (mode == "step") begin
+      if (!$value$plusargs("before_ns=%f", before_ns) || !$value$plusargs("on_ns=%f", on_ns)
+          || !$value$plusargs("read_ns=%f", read_ns))
+        $fatal(1, "bench: give +before_ns, +on_ns and +read_ns");
+      if (!(before_ns < on_ns && on_ns < read_ns)) $fatal(1, "bench: the step's times must rise");
       null_code = 5'b11011;
       slice_level = 4'd3;
       repeat (4) @(posedge clk);
       align();
-      #15;
+      #(before_ns) receiver.advance();
       $display("model_before_uv = %.3f", receiver.stage2_v * 1.0e6);
       $display("model_detector_before_uv = %.4f", receiver.detector_v * 1.0e6);
-      rf_on = 1'b1;
-      #1430 receiver.advance();
+      #(on_ns - before_ns) rf_on = 1'b1;
+      #(read_ns - on_ns) receiver.advance();
       $display("model_latch_step_uv = %.3f", receiver.stage2_v * 1.0e6);
       $display("model_detector_step_uv = %.4f", receiver.detector_v * 1.0e6);
 
@@ -127,36 +138,49 @@ module bw_rx_model_bench;
       align();
       send_zeros(8);
       count = wakes;
-      for (int k = 7; k >= 0; k--) send_bit(pattern[k], wrong);
+      for (int k = 7; k >= 0; k--) send_bit(pattern[k], wrong, margin_uv);
       send_zeros(8);
       $display("pattern_wakes = %0d", wakes - count);
       $display("idle_wakes = %0d", count);
 
+    // one point a line, each at its own slicing level; +null_code=N takes the code of an earlier run's search
     end else if (mode == "ber") begin
       if (!$value$plusargs("points=%s", path)) $fatal(1, "bench: give +points=FILE");
-      trim(code);
+      if ($value$plusargs("null_code=%d", code)) begin
+        if (code < -16 || code > 15) $fatal(1, "bench: null code %0d is outside -16 to 15", code);
+      end else trim(code);
       $display("null_code = %0d", code);
       null_code = code[4:0];
-      slice_level = 4'd3;
-      repeat (4) @(posedge clk);
       file = $fopen(path, "r");
       if (file == 0) $fatal(1, "bench: cannot open %s", path);
       line_count = 0;
-      while ($fscanf(file, "%f %f %d\n", dbm, hz, bits) == 3) begin
+      while ($fscanf(file, "%f %f %d %d\n", dbm, hz, bits, level) == 4) begin
         line_count++;
+        if (level < 0 || level > 15 || bits < 1) $fatal(1, "bench: %s line %0d: level %0d or %0d bits", path, line_count, level, bits);
+        slice_level = level[3:0];
         rf_dbm = dbm;
         rf_hz = hz;
         align();
         send_zeros(2);
         errors = 0;
+        ones = 0;
+        one_errors = 0;
+        margin_one_uv = 1.0e9;
+        margin_zero_uv = 1.0e9;
         for (int k = 0; k < bits; k++) begin
           bit_value = $random(bit_seed);
-          send_bit(bit_value, wrong);
+          send_bit(bit_value, wrong, margin_uv);
           errors += wrong;
+          if (bit_value) begin
+            ones++;
+            one_errors += wrong;
+            if (margin_uv < margin_one_uv) margin_one_uv = margin_uv;
+          end else if (margin_uv < margin_zero_uv) margin_zero_uv = margin_uv;
         end
-        $display("ber_point %.3f %.6e %0d %0d", dbm, hz, errors, bits);
+        $display("ber_point %.3f %.6e %0d %0d %0d %0d %0d %.3f %.3f", dbm, hz, level, errors, bits, one_errors, ones,
+                 margin_one_uv, margin_zero_uv);
       end
-      if (!$feof(file)) $fatal(1, "bench: %s line %0d is not 'dBm Hz bits'", path, line_count + 1);
+      if (!$feof(file)) $fatal(1, "bench: %s line %0d is not 'dBm Hz bits level'", path, line_count + 1);
       $fclose(file);
 
     // one die a line, its offset in uV at the detector output

@@ -288,14 +288,10 @@ def test_written_params_hold_every_name(tmp_path):
 
 # the model runs' printed lines
 
-def test_printed_figure_and_bit_counts():
-    output = "null_code = -2\nber_point -42.000 2.440000e+09 87 1000\nber_point -41.000 2.440000e+09 2 1000\n"
-    assert bench.printed(output, "null_code") == -2
-    assert bench.ber_points(output) == [(-42.0, 2.44e9, 87, 1000), (-41.0, 2.44e9, 2, 1000)]
+def test_printed_figure():
+    assert bench.printed("null_code = -2\nmodel_before_uv = 12.5\n", "null_code") == -2
 
 
-def test_missing_or_garbled_lines_fail():
+def test_missing_or_garbled_figure_fails():
     with pytest.raises(MeasureError, match="printed no null_code"):
         bench.printed("null_code = \n", "null_code")
-    with pytest.raises(MeasureError, match="no bit error counts"):
-        bench.ber_points("ber_point -42.000 2.44e9 eighty 1000\n")

@@ -6,6 +6,7 @@ It runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, 
 """
 
 import csv
+import math
 import os
 import re
 import resource
@@ -18,19 +19,28 @@ import numpy
 from .. import rtl
 from ..measure.log import scalars
 from ..measure.wrdata import MeasureError, read
-from . import decks, extract
+from . import decks, extract, levels
 
 OFFSET_SAMPLES = 16
 TRIM_DIES = 1000
 TRIM_SEED = 2027
 NOISE_SEED = 11
 BIT_SEED = 5
+FIGURE_NOISE_SEED = 13
+FIGURE_BIT_SEED = 7
 BER_BITS = 10000
+CHOICE_BITS = 5000
 CURVE_BITS = 1000
 SENSITIVITY_DBM = -42.0
 CARRIER_HZ = 2.44e9
 POWER_CURVE = numpy.arange(-46.0, -35.5, 1.0)
 FREQUENCY_CURVE = numpy.arange(2.38e9, 2.5005e9, 0.01e9)
+LEVELS = range(1, 7)
+RECEIVER_LEVEL = 3
+# the transistor burst's reads and the middle of its keying edge, from the start of the run
+STEP_BEFORE_S = 5e-9
+STEP_ON_S = 15e-9
+STEP_READ_S = 1.445e-6
 SOURCES = [decks.ROOT / "model" / "bw_rx_model_bench.sv", decks.ROOT / "model" / "bw_rx_model.sv", rtl.LOGIC]
 CLOCK_S = 0.5e-6
 NOISE_NOTE = ("the noise is an estimate from .noise (latch input, 1 kHz to 1 GHz, over the gain), since ngspice has no periodic"
@@ -86,10 +96,10 @@ def transistor_runs(folder, header, netlist, window_clocks):
     return found, gate_points
 
 
-def simulate(vvp, folder, *arguments):
+def simulate(vvp, folder, name, *arguments):
     result = subprocess.run(["vvp", "-n", str(vvp), *arguments], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    (Path(folder) / f"vvp_{arguments[0].split('=')[1]}.log").write_text(output)
+    (Path(folder) / f"vvp_{name}.log").write_text(output)
     if result.returncode != 0 or "bench_done = 1" not in output or "FATAL" in output or "ERROR" in output:
         raise MeasureError(f"the model run {' '.join(arguments)} failed: {output.strip().splitlines()[-1:]}")
     return output
@@ -102,14 +112,6 @@ def printed(output, name):
     return float(match[-1])
 
 
-def ber_points(output):
-    points = [(float(dbm), float(hz), int(errors), int(bits))
-              for dbm, hz, errors, bits in re.findall(r"^ber_point (\S+) (\S+) (\d+) (\d+)$", output, re.MULTILINE)]
-    if not points:
-        raise MeasureError("the model run printed no bit error counts")
-    return points
-
-
 def model_runs(folder, params, found):
     folder = Path(folder)
     vvp = folder / "model.vvp"
@@ -119,7 +121,8 @@ def model_runs(folder, params, found):
     die = [f"+params={params}", f"+offset_uv={found['nominal_offset_uv']:.4f}", f"+seed={NOISE_SEED}"]
     figures = {}
 
-    output = simulate(vvp, folder, "+mode=step", *die, "+noise_low_uv=0", "+noise_high_uv=0")
+    timing = [f"+before_ns={STEP_BEFORE_S * 1e9:.3f}", f"+on_ns={STEP_ON_S * 1e9:.3f}", f"+read_ns={STEP_READ_S * 1e9:.3f}"]
+    output = simulate(vvp, folder, "step", "+mode=step", *die, *timing, "+noise_low_uv=0", "+noise_high_uv=0")
     model_latch = printed(output, "model_latch_step_uv") - printed(output, "model_before_uv")
     model_detector = printed(output, "model_detector_step_uv") - printed(output, "model_detector_before_uv")
     transistor_latch = found["burst_detector_step_uv"] * found["chain_step_gain"]
@@ -128,49 +131,73 @@ def model_runs(folder, params, found):
     figures["step_error_pct"] = 100 * abs(model_latch - transistor_latch) / transistor_latch
     figures["detector_step_error_pct"] = 100 * abs(model_detector - found["burst_detector_step_uv"]) / found["burst_detector_step_uv"]
 
-    output = simulate(vvp, folder, "+mode=pattern", *die)
+    output = simulate(vvp, folder, "pattern", "+mode=pattern", *die)
     figures["pattern_null_code"] = printed(output, "null_code")
     figures["pattern_wakes"] = printed(output, "pattern_wakes")
     figures["pattern_idle_wakes"] = printed(output, "idle_wakes")
     figures["pattern_flagged"] = int(figures["pattern_wakes"] == 1 and figures["pattern_idle_wakes"] == 0)
 
-    points = [(SENSITIVITY_DBM, CARRIER_HZ, BER_BITS)]
-    points += [(dbm, CARRIER_HZ, CURVE_BITS) for dbm in POWER_CURVE]
-    points += [(SENSITIVITY_DBM, hz, CURVE_BITS) for hz in FREQUENCY_CURVE]
-    (folder / "ber_points.txt").write_text("".join(f"{dbm:.3f} {hz:.6e} {bits}\n" for dbm, hz, bits in points))
-    output = simulate(vvp, folder, "+mode=ber", *die, f"+bit_seed={BIT_SEED}", "+points=ber_points.txt")
-    measured = ber_points(output)
-    if len(measured) != len(points):
-        raise MeasureError(f"the model run counted {len(measured)} of {len(points)} bit error points")
-    dbm, hz, errors, bits = measured[0]
-    figures["ber_42dbm"] = errors / bits
-    figures["ber_42dbm_errors"] = errors
-    figures["ber_42dbm_bits"] = bits
-    curves = measured[1:]
+    # levels at -42 dBm, every level over the power, and the receiver's level over the band
+    noise = math.hypot(found["noise_low_uv"], found["noise_high_uv"])
+    choices = [(SENSITIVITY_DBM, CARRIER_HZ, CHOICE_BITS, level) for level in LEVELS]
+    table = [(dbm, CARRIER_HZ, CURVE_BITS, level) for level in LEVELS for dbm in POWER_CURVE]
+    band = [(SENSITIVITY_DBM, hz, CURVE_BITS, RECEIVER_LEVEL) for hz in FREQUENCY_CURVE]
+    measured = ber_run(vvp, folder, "ber", die, BIT_SEED, choices + table + band)
+    null_code = int(printed(measured[0], "null_code"))
+    measured = measured[1]
+    choice = levels.choose(measured[:len(choices)], noise)
+    for point in measured[:len(choices)]:
+        figures[f"ber_42dbm_level{point.level}"] = point.rate
+    tables = {"levels": measured[len(choices):len(choices) + len(table)], "band": measured[len(choices) + len(table):]}
+
+    # the figure on a fresh draw of bits and noise, so that the choice does not flatter it
+    figure_die = die[:-1] + [f"+seed={FIGURE_NOISE_SEED}", f"+null_code={null_code}"]
+    point = ber_run(vvp, folder, "ber_42dbm", figure_die, FIGURE_BIT_SEED,
+                    [(SENSITIVITY_DBM, CARRIER_HZ, BER_BITS, choice.level)])[1][0]
+    one, zero = levels.margins(point, noise)
+    figures |= {"ber_42dbm": point.rate, "ber_42dbm_errors": point.errors, "ber_42dbm_bits": point.bits,
+                "ber_42dbm_one_errors": point.one_errors, "slice_level_42dbm": point.level,
+                "margin_one_42dbm_sigma": one, "margin_zero_42dbm_sigma": zero,
+                "opening_42dbm_sigma": one + zero, "opening_needed_sigma": 2 * levels.TARGET_SIGMA,
+                "shortfall_42dbm_sigma": max(0.0, 2 * levels.TARGET_SIGMA - one - zero)}
 
     rng = numpy.random.default_rng(TRIM_SEED)
     offsets = found["nominal_offset_uv"] + found["offset_sigma_uv"] * rng.standard_normal(TRIM_DIES)
     (folder / "trim_offsets.txt").write_text("".join(f"{value:.3f}\n" for value in offsets))
-    output = simulate(vvp, folder, "+mode=trim", *die, "+offsets=trim_offsets.txt")
+    output = simulate(vvp, folder, "trim", "+mode=trim", *die, "+offsets=trim_offsets.txt")
     dies = [(float(offset), int(code)) for _, offset, code in re.findall(r"^trim_die (\d+) (\S+) (-?\d+)$", output, re.MULTILINE)]
     if len(dies) != TRIM_DIES:
         raise MeasureError(f"the model trimmed {len(dies)} of {TRIM_DIES} dies")
     trim = extract.trim_statistics(found["dac_step_uv"], dies)
     figures |= trim["figures"]
-    return figures, curves, dies, trim["residuals"]
+    tables |= {"dies": dies, "residuals": trim["residuals"], "noise_uv": noise}
+    return figures, tables
 
 
-def write_tables(folder, corner, curves, dies, residuals):
+def ber_run(vvp, folder, name, die, bit_seed, points):
+    """The model's output and its counts at (dBm, Hz, bits, level) points, one bit error line a point."""
+    lines = [f"{dbm:.3f} {hz:.6e} {bits} {level}" for dbm, hz, bits, level in points]
+    (Path(folder) / f"{name}_points.txt").write_text("".join(line + "\n" for line in lines))
+    output = simulate(vvp, folder, name, "+mode=ber", *die, f"+bit_seed={bit_seed}", f"+points={name}_points.txt")
+    measured = levels.points(output)
+    if [f"{point.dbm:.3f} {point.hz:.6e} {point.bits} {point.level}" for point in measured] != lines:
+        raise MeasureError(f"the model run {name} counted other points than it was given")
+    return output, measured
+
+
+def write_tables(folder, corner, tables):
     folder = Path(folder)
-    note = f"# generated by python3 -m bulrush.model.bench, model at corner {corner}; {NOISE_NOTE}"
-    power, frequency = curves[:len(POWER_CURVE)], curves[len(POWER_CURVE):]
-    for name, rows in (("sensitivity_power.csv", power), ("sensitivity_frequency.csv", frequency)):
+    note = f"generated by python3 -m bulrush.model.bench, model at corner {corner}; {NOISE_NOTE}"
+    power = [point for point in tables["levels"] if point.level == RECEIVER_LEVEL]
+    for name, rows in (("sensitivity_power.csv", power), ("sensitivity_frequency.csv", tables["band"])):
         with open(folder / name, "w", newline="") as file:
-            file.write(note + "\n")
+            file.write(f"# {note}, slicing level {RECEIVER_LEVEL}\n")
             writer = csv.writer(file)
             writer.writerow(["power_dbm", "carrier_hz", "bit_errors", "bits", "bit_error_rate"])
-            for dbm, hz, errors, bits in rows:
-                writer.writerow([f"{dbm:.1f}", f"{hz:.4e}", errors, bits, f"{errors / bits:.4g}"])
+            for point in rows:
+                writer.writerow([f"{point.dbm:.1f}", f"{point.hz:.4e}", point.errors, point.bits, f"{point.rate:.4g}"])
+    levels.write(folder / "slicing_levels.csv", tables["levels"], tables["noise_uv"], note)
+    dies, residuals = tables["dies"], tables["residuals"]
     with open(folder / "trim_statistics.csv", "w", newline="") as file:
         file.write(f"# generated by python3 -m bulrush.model.bench, model dies trimmed by bw_logic at corner {corner}; {NOISE_NOTE}\n")
         writer = csv.writer(file)
@@ -194,8 +221,8 @@ def main():
         params = folder / "model_params.txt"
         extract.write_params(params, found, gate,
                              f"generated by python3 -m bulrush.model.bench from block runs at corner {corner}, extracted core")
-        figures, curves, dies, residuals = model_runs(folder, params, found)
-        write_tables(folder, corner, curves, dies, residuals)
+        figures, tables = model_runs(folder, params, found)
+        write_tables(folder, corner, tables)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -214,6 +241,12 @@ def main():
         print(f"{name} = {found[name]:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"note: slicing level {figures['slice_level_42dbm']:.0f} is chosen for {SENSITIVITY_DBM:g} dBm among {LEVELS.start} to"
+          f" {LEVELS.stop - 1} on {CHOICE_BITS} bits each, and ber_42dbm is counted on {BER_BITS} more")
+    for level in LEVELS:
+        held = levels.lowest_held([(point.dbm, point.rate) for point in tables["levels"] if point.level == level])
+        reach = "at no power of the table" if held is None else f"from {held:g} dBm up"
+        print(f"note: slicing level {level} holds a bit error rate of {levels.TARGET_BER:g} {reach}, {CURVE_BITS} bits a point")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime:.1f}")
     return 0
 
