@@ -295,3 +295,31 @@ def test_printed_figure():
 def test_missing_or_garbled_figure_fails():
     with pytest.raises(MeasureError, match="printed no null_code"):
         bench.printed("null_code = \n", "null_code")
+
+
+# the step at the burst's reads
+
+def test_step_between_reads_the_record_at_both_times():
+    time = numpy.linspace(0, 1.5e-6, 1501)
+    values = 0.01 + 0.08 * (time > 15e-9) * (1 - numpy.exp(-(time - 15e-9) / 100e-9))
+    assert extract.step_between(time, values, 5e-9, 1.445e-6) == pytest.approx(0.08, rel=1e-4)
+    assert extract.step_between(time, values, 5e-9, 115e-9) == pytest.approx(0.08 * (1 - math.exp(-1)), rel=1e-3)
+    assert extract.step_between(time, -values, 5e-9, 1.445e-6) == pytest.approx(-0.08, rel=1e-4)
+
+
+def test_step_outside_or_out_of_order_fails():
+    time = numpy.linspace(0, 1.4e-6, 141)
+    with pytest.raises(MeasureError, match="misses a read"):
+        extract.step_between(time, time, 5e-9, 1.445e-6)
+    with pytest.raises(MeasureError, match="not after its start"):
+        extract.step_between(time, time, 1.0e-6, 5e-9)
+    with pytest.raises(MeasureError, match="do not rise"):
+        extract.step_between(time[::-1], time, 5e-9, 1.0e-6)
+
+
+def test_step_error_in_either_order():
+    assert extract.step_error(88.0, 80.0) == pytest.approx(10.0)
+    assert extract.step_error(72.0, 80.0) == pytest.approx(10.0)
+    assert extract.step_error(80.0, 88.0) == pytest.approx(100 * 8 / 88)
+    with pytest.raises(MeasureError, match="not positive"):
+        extract.step_error(80.0, -80.0)

@@ -48,6 +48,14 @@ def test_target_is_half_the_rate_a_side():
     assert levels.TARGET_SIGMA == pytest.approx(3.2905, abs=1e-3)
 
 
+def test_power_short_follows_the_opening():
+    assert levels.power_short_db(levels.TARGET_SIGMA) == pytest.approx(3.0103, abs=1e-4)
+    assert levels.power_short_db(2 * levels.TARGET_SIGMA / 1.1) == pytest.approx(0.4139, abs=1e-4)
+    assert levels.power_short_db(8.0) == 0.0
+    with pytest.raises(MeasureError, match="no level slices"):
+        levels.power_short_db(-0.5)
+
+
 # the level for a power
 
 def test_fewest_errors_chosen_in_either_order():

@@ -159,7 +159,8 @@ def model_runs(folder, params, found):
                 "ber_42dbm_one_errors": point.one_errors, "slice_level_42dbm": point.level,
                 "margin_one_42dbm_sigma": one, "margin_zero_42dbm_sigma": zero,
                 "opening_42dbm_sigma": one + zero, "opening_needed_sigma": 2 * levels.TARGET_SIGMA,
-                "shortfall_42dbm_sigma": max(0.0, 2 * levels.TARGET_SIGMA - one - zero)}
+                "shortfall_42dbm_sigma": max(0.0, 2 * levels.TARGET_SIGMA - one - zero),
+                "shortfall_42dbm_db": levels.power_short_db(one + zero)}
 
     rng = numpy.random.default_rng(TRIM_SEED)
     offsets = found["nominal_offset_uv"] + found["offset_sigma_uv"] * rng.standard_normal(TRIM_DIES)

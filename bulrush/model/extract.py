@@ -223,3 +223,26 @@ def trim_statistics(step_uv, dies):
                         "trim_residual_sigma_uv": float(residuals.std()),
                         "trim_not_nearest": int(numpy.count_nonzero(codes != nearest)),
                         "trim_off_fraction": float(numpy.count_nonzero(codes != nearest)) / len(dies)}}
+
+
+def step_between(time, values, before, after):
+    """values at after less values at before, interpolated; both times must lie inside the record."""
+    time = numpy.asarray(time, float)
+    values = numpy.asarray(values, float)
+    if len(time) < 2 or len(time) != len(values):
+        raise MeasureError("a step needs two or more points, one a time")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("the times of a step record do not rise")
+    if not before < after:
+        raise MeasureError(f"the step is read at {after * 1e9:.4g} ns, not after its start at {before * 1e9:.4g} ns")
+    if before < time[0] or after > time[-1]:
+        raise MeasureError(f"the record runs from {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns, which misses a read at "
+                           f"{before * 1e9:.4g} or {after * 1e9:.4g} ns")
+    return float(numpy.interp(after, time, values) - numpy.interp(before, time, values))
+
+
+def step_error(model, transistor):
+    """The model's step against the transistors', in percent of the transistors'."""
+    if not transistor > 0:
+        raise MeasureError(f"the transistor step is {transistor:.4g}, not positive, so the burst did not reach the latch input")
+    return 100 * abs(model - transistor) / transistor

@@ -65,6 +65,15 @@ def margins(point, noise_uv):
     return point.margin_one_uv / noise_uv, point.margin_zero_uv / noise_uv
 
 
+def power_short_db(opening_sigma):
+    """The rise of input power that widens an opening to twice TARGET_SIGMA, since a square-law detector's
+    output, and with it the distance from a '0' to a '1', follows the power; zero where it is wide enough.
+    """
+    if not opening_sigma > 0:
+        raise MeasureError(f"the opening between '0' and '1' is {opening_sigma:.3g} sigma, so no level slices there")
+    return max(0.0, 10 * math.log10(2 * TARGET_SIGMA / opening_sigma))
+
+
 def choose(candidates, noise_uv):
     """The point, one a level at one power, with the fewest bit errors; among equal counts, the one whose
     smaller margin is the larger. A choice at the end of the levels tried whose margins lean beyond it raises.
