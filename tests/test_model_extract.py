@@ -313,7 +313,7 @@ def test_step_outside_or_out_of_order_fails():
         extract.step_between(time, time, 5e-9, 1.445e-6)
     with pytest.raises(MeasureError, match="not after its start"):
         extract.step_between(time, time, 1.0e-6, 5e-9)
-    with pytest.raises(MeasureError, match="do not rise"):
+    with pytest.raises(MeasureError, match="does not rise"):
         extract.step_between(time[::-1], time, 5e-9, 1.0e-6)
 
 

@@ -22,14 +22,20 @@ NAMES = ("detector_gain", "detector_pole_hz", "stage1_gain", "stage1_pole_hz", "
 NOISE_TOTAL_TOLERANCE = 0.01
 
 
+def record(axis, values, least, name, kind=float):
+    """Both columns as arrays; fewer than least points, unequal lengths or an axis that does not rise raise."""
+    axis = numpy.asarray(axis, float)
+    values = numpy.asarray(values, kind)
+    if len(axis) < least or len(axis) != len(values):
+        raise MeasureError(f"{name} needs {least} or more points, one a value of its axis")
+    if numpy.any(numpy.diff(axis) <= 0):
+        raise MeasureError(f"the axis of {name} does not rise")
+    return axis, values
+
+
 def bandwidth(frequency, response):
     """Low-frequency gain and -3 dB frequency of a response; the gain is signed by its real part."""
-    frequency = numpy.asarray(frequency, float)
-    response = numpy.asarray(response, complex)
-    if len(frequency) < 3 or len(frequency) != len(response):
-        raise MeasureError("a response needs three or more points, one a frequency")
-    if numpy.any(numpy.diff(frequency) <= 0):
-        raise MeasureError("the frequencies of a response do not rise")
+    frequency, response = record(frequency, response, 3, "a response", complex)
     low = response[0]
     if abs(low.imag) > 0.1 * abs(low.real):
         raise MeasureError(f"the response at {frequency[0]:.3g} Hz is not real ({low:.4g}), so the sweep starts too high")
@@ -227,12 +233,7 @@ def trim_statistics(step_uv, dies):
 
 def step_between(time, values, before, after):
     """values at after less values at before, interpolated; both times must lie inside the record."""
-    time = numpy.asarray(time, float)
-    values = numpy.asarray(values, float)
-    if len(time) < 2 or len(time) != len(values):
-        raise MeasureError("a step needs two or more points, one a time")
-    if numpy.any(numpy.diff(time) <= 0):
-        raise MeasureError("the times of a step record do not rise")
+    time, values = record(time, values, 2, "a step record")
     if not before < after:
         raise MeasureError(f"the step is read at {after * 1e9:.4g} ns, not after its start at {before * 1e9:.4g} ns")
     if before < time[0] or after > time[-1]:
