@@ -3,7 +3,7 @@ CONFIG := signoff/bulrush.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all tables frontend clock layout cosim tester test signoff check bench crossings clean logic flow datasheet
+.PHONY: all tables frontend clock layout cosim tester test signoff check bench crossings slice-record clean logic flow datasheet
 
 all: tables frontend clock layout cosim tester
 
@@ -48,6 +48,13 @@ bench: all
 
 crossings: all
 	$(PYTHON) -m bulrush.crossings
+
+# the slice bench's carrier step against half of it at each corner, and the bench against the whole receiver at tt,
+# written to doc/slice_record.rst; about an hour and a half of one core
+slice-record: all
+	$(PYTHON) -m bulrush.slice_record convergence
+	$(PYTHON) -m bulrush.slice_record validation
+	$(PYTHON) -m bulrush.slice_record document
 
 # the datasheet's plots and results table, from the last whole sign-off run of the receiver
 # plots and results table from the last whole sign-off run; RUN names the commit that the run was made on

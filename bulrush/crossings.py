@@ -170,8 +170,8 @@ def check_config(config=CONFIG, reference=SIGNOFF_CONFIG):
         bench = our_benches.get(name)
         if bench is None:
             problems.append(f"no bench {name}")
-        elif name in their_benches and any(bench.get(key) != their_benches[name].get(key) for key in ("deck", "post")):
-            problems.append(f"bench {name} has another deck or post than in {reference}")
+        elif name in their_benches and any(bench.get(key) != their_benches[name].get(key) for key in ("deck", "post", "command", "cell")):
+            problems.append(f"bench {name} has another deck, post, command or cell list than in {reference}")
     corners = {corner["name"] for corner in ours.get("corner", [])}
     if missing := [corner for corner in CROSSINGS + SLOW_CORNERS + [OVERLOAD_CORNER] if corner not in corners]:
         problems.append(f"no corner {', '.join(dict.fromkeys(missing))}")
@@ -657,6 +657,8 @@ def milliseconds(text):
 
 def deck_title(config, bench):
     for entry in config.get("bench", []):
+        if entry["name"] == bench and "command" in entry:
+            return literal(entry["command"])
         if entry["name"] == bench:
             try:
                 title = Path(entry["deck"]).read_text().splitlines()[0]

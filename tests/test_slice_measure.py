@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import numpy
 import pytest
 
@@ -5,6 +8,7 @@ from bulrush.measure import slice as measure
 from bulrush.measure.wrdata import MeasureError
 
 VDD = 1.8
+KNOWN = Path(__file__).parent / "cases" / "slice_known"
 
 
 def waveform(samples):
@@ -117,6 +121,123 @@ def test_negative_gain_fails():
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.figures(tmp_path)
+    with pytest.raises(MeasureError):
+        measure.receiver_figures(tmp_path)
+
+
+def test_known_runs():
+    found = measure.figures(KNOWN)
+    assert found["bit_errors"] == 0
+    assert (found["null_code"], found["slice_code"]) == (-2, 1)
+    assert found["sigma_uv"] == pytest.approx(100)
+    assert found["margin_one_sigma"] == pytest.approx(8, rel=1e-4)
+    assert found["margin_zero_sigma"] == pytest.approx(5, rel=1e-4)
+    assert found["margin_sigma"] == pytest.approx(5, rel=1e-4)
+    assert found["detector_step_uv"] == pytest.approx(1600, rel=1e-4)
+    assert found["detector_step_long_uv"] == pytest.approx(1700, rel=1e-4)
+    assert [found[f"bit{index}_samples"] for index in range(6)] == ["0000", "1111", "0000", "1111", "1111", "0000"]
+
+
+def copy_known(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(KNOWN, folder)
+    return folder
+
+
+@pytest.mark.parametrize("path", ["slice_static/null.txt", "slice_carrier/carrier.txt", "slice_baseband/tran.txt",
+                                  "slice_static/run.log", "slice_carrier/run.log", "slice_baseband/run.log"])
+def test_missing_file_fails(tmp_path, path):
+    folder = copy_known(tmp_path)
+    (folder / path).unlink()
+    with pytest.raises(MeasureError):
+        measure.figures(folder)
+
+
+def test_garbled_transient_fails(tmp_path):
+    folder = copy_known(tmp_path)
+    table = folder / "slice_baseband" / "tran.txt"
+    lines = table.read_text().splitlines()
+    lines[400] = lines[400].replace("e-", "x-", 1)
+    table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.figures(folder)
+
+
+def test_other_supply_in_baseband_run_fails(tmp_path):
+    folder = copy_known(tmp_path)
+    log = folder / "slice_baseband" / "run.log"
+    log.write_text(log.read_text().replace("vdd_run = 1.800000e+00", "vdd_run = 1.620000e+00"))
+    with pytest.raises(MeasureError, match="1.62 V"):
+        measure.figures(folder)
+
+
+def test_late_bits_outside_the_samples_fail(tmp_path):
+    folder = copy_known(tmp_path)
+    (folder / "slice_carrier" / "run.log").write_text("bit_delay_us = 6.000000e-01\n")
+    with pytest.raises(MeasureError, match="late"):
+        measure.figures(folder)
+
+
+def test_replay_takes_out_the_carrier():
+    time = numpy.arange(0, 200001) * 1e-12
+    ripple = 0.02 * numpy.sin(2 * numpy.pi * 2.44e9 * time)
+    grid, detp, detn = measure.replay(time, 0.7 + 1e6 * time + ripple, 0.7 - ripple, 2.44e9)
+    assert grid[0] == 0 and grid[-1] == pytest.approx(200e-9) and numpy.allclose(numpy.diff(grid), 1e-9)
+    inside = (grid > 1e-9) & (grid < 199e-9)
+    assert numpy.allclose(detp[inside], 0.7 + 1e6 * grid[inside], atol=2e-6)
+    assert numpy.allclose(detn[inside], 0.7, atol=2e-6)
+
+
+def test_replay_of_a_garbled_record_fails():
+    time = numpy.array([0, 1e-9, 0.5e-9, 2e-9])
+    with pytest.raises(MeasureError, match="forward"):
+        measure.replay(time, numpy.zeros(4), numpy.zeros(4), 2.44e9)
+    with pytest.raises(MeasureError, match="forward"):
+        measure.replay(time[1:] + 1e-9, numpy.zeros(3), numpy.zeros(3), 2.44e9)
+    with pytest.raises(MeasureError, match="two or more"):
+        measure.replay(numpy.array([0, 1e-9]), numpy.zeros(2), numpy.zeros(3), 2.44e9)
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.replay(numpy.array([0, 1e-9]), numpy.zeros(2), numpy.zeros(2), 0)
+
+
+def test_replay_written_and_read_back(tmp_path):
+    grid = numpy.array([0, 1e-9, 2e-9])
+    measure.write_replay(tmp_path / "replay.txt", grid, numpy.array([0.7, 0.7016, 0.7]), numpy.array([0.7, 0.7, 0.7001]))
+    rows = [line.split() for line in (tmp_path / "replay.txt").read_text().splitlines() if not line.startswith("#")]
+    assert numpy.allclose(numpy.array(rows, float), [[0, 0.7, 0.7], [1e-9, 0.7016, 0.7], [2e-9, 0.7, 0.7001]])
+
+
+def test_detector_steps_follow_the_bits():
+    # each burst ramps from a jump, so a window read at the wrong delay sees another level
+    time = numpy.linspace(0, 12.2e-6, 12201)
+    for delay in (0.0, 0.4e-6):
+        level = numpy.zeros_like(time)
+        for (start, end), (jump, ramp) in zip(measure.BURSTS, [(1e-3, 0.5e-3), (-0.1e-3, -0.2e-3)]):
+            burst = (time > start + delay + 5e-9) & (time < end + delay + 5e-9)
+            level[burst] = jump + ramp * (time[burst] - start - delay) / (end - start)
+        steps = measure.detector_steps(time, 0.1 + level, delay)
+        expected = [1e-3 + 0.5e-3 * (1 - 25e-9 / 2e-6), -0.1e-3 - 0.2e-3 * (1 - 25e-9 / 4e-6)]
+        assert steps == pytest.approx(expected, abs=2e-9)
+
+
+def test_detector_window_outside_the_record_fails():
+    time = numpy.linspace(0, 6e-6, 601)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.detector_steps(time, numpy.zeros_like(time), 0)
+
+
+def test_row_parameters_from_signoff():
+    found = measure.parameters({"SIGNOFF_K_COUPLE": "-0.05", "SIGNOFF_FORCED_OFFSET": "2.2e-3", "SIGNOFF_CORNER": "tt"})
+    assert found == {"k_couple": -0.05, "forced_offset": 2.2e-3}
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.parameters({"SIGNOFF_RF_DBM": "-10dBm"})
+
+
+def test_deck_parameters_replaced():
+    replace = measure.assignments(measure.CARRIER, {"rf_dbm": -10, "carrier_hz": 2.48e9})
+    assert replace == {".param rf_dbm=-38\n": ".param rf_dbm=-10\n", ".param carrier_hz=2.44e9\n": ".param carrier_hz=2.48e+09\n"}
+    with pytest.raises(MeasureError, match="forced_offset"):
+        measure.assignments(measure.CARRIER, {"forced_offset": 1e-3})
 
 
 def test_logic_code_matches_units():

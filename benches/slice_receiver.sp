@@ -1,4 +1,4 @@
-bulrush-wake slice bench: 0 1011 0 at 500 kb/s, -38 dBm
+bulrush-wake slice bench on the whole receiver: 0 1011 0 at 500 kb/s, the carrier through every block
 .include ../circuits/bw_rx.sp
 .include levels.sp
 .include clock.sp
@@ -8,6 +8,8 @@ bulrush-wake slice bench: 0 1011 0 at 500 kb/s, -38 dBm
 .param k_couple=0
 .param bit_delay=0
 .param forced_offset=0
+.param carrier_hz=2.44e9
+.param carrier_step=16p
 
 vdd vdd 0 {vdd}
 
@@ -16,7 +18,7 @@ venv envelope 0 pwl(0 0 {2u+bit_delay} 0 {2.01u+bit_delay} 1 {4u+bit_delay} 1 {4
 + {6u+bit_delay} 0 {6.01u+bit_delay} 1 {10u+bit_delay} 1 {10.01u+bit_delay} 0)
 * open-circuit amplitude twice the matched peak, 2*sqrt(2*50 ohm*P)
 vlevel level_dbm 0 {rf_dbm}
-brf rf_open 0 v = 2 * sqrt(0.1 * pwr(10, v(level_dbm) / 10)) * v(envelope) * sin(2 * pi * 2.44e9 * time)
+brf rf_open 0 v = 2 * sqrt(0.1 * pwr(10, v(level_dbm) / 10)) * v(envelope) * sin(2 * pi * {carrier_hz} * time)
 rrf rf_open rf_in 50
 
 * coupling of the match inductor to both balun windings
@@ -79,10 +81,12 @@ iproben 0 xrx.detn dc 0 ac 0.5 180
 * forced offset, a dc current into the detector output that the bench sizes to forced_offset at 27 C
 iforce 0 xrx.detp dc 0
 
-* corner temperature and bit delay, read back for the control section and the measurement
+* corner temperature, keying times, carrier and step, read back for the control section and the measurement
 btemp temperature 0 v = temper
 rtemp temperature 0 1meg
 vdelay delay 0 {bit_delay}
+vfrequency frequency 0 {carrier_hz}
+vstep step 0 {carrier_step}
 voffset offset_target 0 {forced_offset}
 
 .control
@@ -96,7 +100,18 @@ set corner_temp = $&run_temp
 let supply = v(vdd)
 set supply_text = $&supply
 let bit_delay_us = v(delay) * 1e6
-print bit_delay_us
+let carrier_hz = v(frequency)
+print bit_delay_us carrier_hz
+let step = v(step)
+let tight1 = 2u - 20n + v(delay)
+let loose1 = 4.01u + 20n + v(delay)
+let tight2 = 6u - 20n + v(delay)
+let loose2 = 10.01u + 20n + v(delay)
+set step_text = $&step
+set tight1_text = $&tight1
+set loose1_text = $&loose1
+set tight2_text = $&tight2
+set loose2_text = $&loose2
 
 * forced offset at 27 C, from the detector's response to a 10 nA test current, refined once
 * values cross analyses as variables, since each operating point opens a new plot
@@ -167,13 +182,33 @@ noise v(xrx.amp2p, xrx.amp2n) iprobep dec 10 1k 1g
 let noise_out = onoise_total
 print noise_out
 
-save v(dout) v(xrx.amp2p) v(xrx.amp2n) v(logic_units) v(logic_half)
-tran 10n 12.2u
+* the carrier run's steps: carrier_step from 20 ns before each burst to 20 ns after it, elsewhere the truncation
+* error under a fiftieth of the run
+save v(dout) v(xrx.amp2p) v(xrx.amp2n) v(xrx.detp) v(xrx.detn) v(logic_units) v(logic_half)
+set nostepsizelimit
+stop when time > $tight1_text
+tran $step_text 12.2u
+delete all
+stop when time > $loose1_text
+unset nostepsizelimit
+resume
+delete all
+stop when time > $tight2_text
+set nostepsizelimit
+resume
+delete all
+stop when time > $loose2_text
+unset nostepsizelimit
+resume
+delete all
+set nostepsizelimit
+resume
 * the logic's lines over the whole run, from the handover on
-meas tran logic_units_low min v(logic_units) from=0.61u to=12.2u
-meas tran logic_units_high max v(logic_units) from=0.61u to=12.2u
-meas tran logic_half_high max v(logic_half) from=0.61u to=12.2u
-print logic_units_low logic_units_high logic_half_high
+meas tran units_low min v(logic_units) from=0.61u to=12.2u
+meas tran units_high max v(logic_units) from=0.61u to=12.2u
+meas tran half_high max v(logic_half) from=0.61u to=12.2u
+print units_low units_high half_high
+wrdata carrier.txt v(xrx.detp) v(xrx.detn)
 linearize v(dout) v(xrx.amp2p) v(xrx.amp2n)
 wrdata tran.txt v(dout) v(xrx.amp2p) v(xrx.amp2n)
 .endc
