@@ -1,4 +1,4 @@
-bulrush-wake model check: 1.44 us of carrier at -38 dBm into the front end and detector
+bulrush-wake model check: 1.44 us of carrier at -38 dBm into the front end and detector, whose outputs drive the baseband run
 .include ../circuits/frontend_values.spice
 
 .param rf_dbm=-38
@@ -36,14 +36,11 @@ save v(gp) v(gn) v(detp) v(detn)
 * a step of 16 ps, a 25th of the carrier period, because the trapezoidal rule at the default step
 * warps the carrier up the front end's slope and loses about a third of the detector step
 tran 10n 1.45u 0 16p
-let vdet = v(detp) - v(detn)
 let vgate = v(gp) - v(gn)
-meas tran det_before find vdet at=5n
-meas tran det_burst find vdet at=1.445u
 * the rms of whole carrier periods, 122 of them in 50 ns
 meas tran gate_rms rms vgate from=1.395u to=1.445u
 print gate_rms
-linearize vdet
-wrdata burst.txt vdet
+* the detector outputs at every time point, for the baseband run of the rest of the receiver
+wrdata burst.txt v(detp) v(detn)
 .endc
 .end

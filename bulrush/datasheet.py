@@ -175,7 +175,8 @@ def plot_trim(folder, out, name):
 SOURCES = {"extracted": "transistors, extracted", "schematic": "transistors, schematic", "configured": "flow, routed layout"}
 CORE_SOURCE = "transistors, drawn core extracted"
 CORE = ("bw_detector", "bw_amp1", "bw_dac")
-ROW_SOURCES = {"model_pattern": "model", "sensitivity_42dbm": "model", "model_trim_residual": "model",
+ROW_SOURCES = {"model_pattern": "model", "sensitivity_42dbm": "model", "sensitivity_level": "model",
+               "sensitivity_shortfall": "model", "model_trim_residual": "model",
                "model_trim_residual_corners": "model", "model_trim_off": "model",
                "latch_offset": "transistors, schematic latch alone", "latch_decision": "transistors, schematic latch alone",
                "model_step": "model against transistors, extracted core",

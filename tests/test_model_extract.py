@@ -323,3 +323,21 @@ def test_step_error_in_either_order():
     assert extract.step_error(80.0, 88.0) == pytest.approx(100 * 8 / 88)
     with pytest.raises(MeasureError, match="not positive"):
         extract.step_error(80.0, -80.0)
+
+
+def test_burst_deck_keys_and_reads_where_the_model_does():
+    deck = (ROOT / "benches" / "model_burst.sp").read_text()
+    start = float(re.search(r"^\.param burst_start=(\d+)n$", deck, re.M)[1]) * 1e-9
+    edge = re.search(r"^venv envelope 0 pwl\(0 0 \{burst_start\} 0 \{burst_start\+(\d+)n\} 1\)$", deck, re.M)
+    assert bench.STEP_ON_S == pytest.approx(start + float(edge[1]) * 1e-9 / 2)
+    assert bench.STEP_BEFORE_S < start
+    assert bench.BURST_TRAN % bench.CARRIER_STEP in deck
+    stop = float(re.search(r"^tran 10n (\S+)u 0 ", deck, re.M)[1]) * 1e-6
+    assert bench.STEP_READ_S < stop
+    baseband = (ROOT / "benches" / "slice_baseband.sp").read_text()
+    assert all(old in baseband for old in bench.BASEBAND_STOP)
+
+
+def test_convergence_without_a_finished_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        bench.converge(tmp_path)

@@ -60,25 +60,24 @@ def test_power_short_follows_the_opening():
 
 def test_fewest_errors_chosen_in_either_order():
     candidates = [point(1, 52, 460, 160), point(2, 24, 300, 320), point(3, 80, 140, 480)]
-    assert levels.choose(candidates, NOISE).level == 2
-    assert levels.choose(candidates[::-1], NOISE).level == 2
+    assert levels.choose(candidates, NOISE)[0].level == 2
+    assert levels.choose(candidates[::-1], NOISE)[0].level == 2
 
 
 def test_equal_counts_go_to_the_larger_smaller_margin_in_either_order():
     candidates = [point(2, 0, 900, 330), point(3, 0, 740, 490), point(4, 0, 580, 650)]
-    assert levels.choose(candidates, NOISE).level == 4
-    assert levels.choose(candidates[::-1], NOISE).level == 4
+    assert levels.choose(candidates, NOISE)[0].level == 4
+    assert levels.choose(candidates[::-1], NOISE)[0].level == 4
     candidates = [point(2, 0, 900, 330), point(3, 0, 640, 590), point(4, 0, 480, 750)]
-    assert levels.choose(candidates, NOISE).level == 3
-    assert levels.choose(candidates[::-1], NOISE).level == 3
+    assert levels.choose(candidates, NOISE)[0].level == 3
+    assert levels.choose(candidates[::-1], NOISE)[0].level == 3
 
 
-def test_choice_leaning_past_the_levels_tried_fails():
-    with pytest.raises(MeasureError, match="lean beyond"):
-        levels.choose([point(1, 5, 150, 500), point(2, 9, 900, 330)], NOISE)
-    with pytest.raises(MeasureError, match="lean beyond"):
-        levels.choose([point(1, 5, 500, 150), point(2, 0, 900, 330)], NOISE)
-    assert levels.choose([point(1, 5, 300, 150), point(2, 0, 300, 330)], NOISE).level == 2
+def test_choice_leaning_past_the_levels_tried_is_flagged():
+    assert levels.choose([point(1, 5, 150, 500), point(2, 9, 900, 330)], NOISE) == (point(1, 5, 150, 500), True)
+    assert levels.choose([point(1, 5, 500, 150), point(2, 0, 900, 330)], NOISE) == (point(2, 0, 900, 330), True)
+    assert levels.choose([point(1, 5, 300, 150), point(2, 0, 300, 330)], NOISE) == (point(2, 0, 300, 330), False)
+    assert levels.choose([point(1, 0, 500, 150), point(2, 5, 300, 330)], NOISE) == (point(1, 0, 500, 150), False)
 
 
 def test_mixed_or_repeated_candidates_fail():

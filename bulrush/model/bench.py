@@ -1,8 +1,10 @@
 """The model bench: block runs at the corner, the model's parameters, and the model in Icarus with bw_logic.
 
-    python3 -m bulrush.model.bench
+    python3 -m bulrush.model.bench                        the bench, from signoff's environment
+    python3 -m bulrush.model.bench converge RUN_FOLDER    the burst at its carrier step and at half of it
 
-It runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as signoff sets them.
+The bench runs in $SIGNOFF_DIR with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as signoff sets them.
+converge runs on the header.spice and cells.spice that a model run left in RUN_FOLDER, outside CI.
 """
 
 import csv
@@ -17,6 +19,7 @@ from pathlib import Path
 import numpy
 
 from .. import rtl
+from ..measure import slice
 from ..measure.log import scalars
 from ..measure.wrdata import MeasureError, read
 from . import decks, extract, levels
@@ -37,10 +40,18 @@ POWER_CURVE = numpy.arange(-46.0, -35.5, 1.0)
 FREQUENCY_CURVE = numpy.arange(2.38e9, 2.5005e9, 0.01e9)
 LEVELS = range(1, 7)
 RECEIVER_LEVEL = 3
-# the transistor burst's reads and the middle of its keying edge, from the start of the run
+# the transistor burst's reads and the middle of its keying edge, from the start of the run; code -2 puts the
+# threshold at the detector's rest
 STEP_BEFORE_S = 5e-9
 STEP_ON_S = 15e-9
 STEP_READ_S = 1.445e-6
+STEP_CODE = -2
+# the burst's carrier step, and half of it for the record of its convergence
+BURST_TRAN = "tran 10n 1.45u 0 %s\n"
+CARRIER_STEP = "16p"
+HALF_STEP = "8p"
+# the baseband deck runs the slice bench's 12.2 us, where the burst needs 1.5 us
+BASEBAND_STOP = {"tran 10n 12.2u\n": "tran 10n 1.5u\n", "to=12.2u": "to=1.5u"}
 SOURCES = [decks.ROOT / "model" / "bw_rx_model_bench.sv", decks.ROOT / "model" / "bw_rx_model.sv", rtl.LOGIC]
 CLOCK_S = 0.5e-6
 NOISE_NOTE = ("the noise is an estimate from .noise (latch input, 1 kHz to 1 GHz, over the gain), since ngspice has no periodic"
@@ -56,6 +67,46 @@ def sample_header(header, seed):
             raise MeasureError(f"{header}: no single line matching {pattern}, so mismatch can't be switched on")
     text = re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.MULTILINE)
     return re.sub(r"^\.option seed=\d+\s*$", f".option seed={seed}", text, flags=re.MULTILINE)
+
+
+def burst(folder, header, netlist, carrier_step=CARRIER_STEP):
+    """Gate peak, detector step and latch-input step of the burst with its carrier at a maximum step of carrier_step.
+
+    The burst's detector outputs, a carrier period averaged, drive the rest of the receiver with STEP_CODE held.
+    """
+    found = {}
+    folder = Path(folder)
+    replace = {BURST_TRAN % CARRIER_STEP: BURST_TRAN % carrier_step} if carrier_step != CARRIER_STEP else {}
+    run = decks.run("model_burst", folder, header, netlist, replace)
+    found["burst_gate_peak_mv"] = scalars(run / "run.log", ["gate_rms"])["gate_rms"] * numpy.sqrt(2) * 1e3
+    record = read(run / "burst.txt", needed=["time", "v(detp)", "v(detn)"])
+    grid, detp, detn = slice.replay(record["time"], record["v(detp)"], record["v(detn)"], CARRIER_HZ)
+    found["burst_detector_step_uv"] = extract.step_between(grid, detp - detn, STEP_BEFORE_S, STEP_READ_S) * 1e6
+
+    (folder / slice.BASEBAND).mkdir(parents=True, exist_ok=True)
+    slice.write_replay(folder / slice.BASEBAND / slice.REPLAY, grid, detp, detn)
+    run, found["baseband_cpu_s"] = slice.run_deck(slice.BASEBAND, folder, header, netlist,
+                                                  {"null_code": 0, "slice_code": STEP_CODE, "use_logic": 0},
+                                                  slice.logic_inline() | BASEBAND_STOP)
+    log = scalars(run / "run.log", ["vdd_run", "units_low", "units_high", "half_high"])
+    slice.check_logic_code(log["units_low"], log["units_high"], log["half_high"], STEP_CODE, log["vdd_run"])
+    tran = read(run / "tran.txt", needed=["time", "v(amp2p)", "v(amp2n)"])
+    latch = numpy.array(tran["v(amp2p)"]) - numpy.array(tran["v(amp2n)"])
+    found["transistor_latch_step_uv"] = extract.step_between(tran["time"], latch, STEP_BEFORE_S, STEP_READ_S) * 1e6
+    return found
+
+
+def converge(run_folder):
+    """The burst at its carrier step and at half of it, on the header and cells of a finished model run."""
+    run_folder = Path(run_folder)
+    header, netlist = run_folder / "header.spice", run_folder / "cells.spice"
+    steps = {}
+    for name, step in (("carrier_step", CARRIER_STEP), ("half_step", HALF_STEP)):
+        steps[name] = burst(run_folder / f"converge_{step}", header, netlist, step)
+    for quantity in ("burst_detector_step_uv", "transistor_latch_step_uv"):
+        at, half = steps["carrier_step"][quantity], steps["half_step"][quantity]
+        print(f"{quantity} = {at:.6g} at {CARRIER_STEP}, {half:.6g} at {HALF_STEP}")
+        print(f"{quantity[:-3]}_change_pct = {100 * abs(at - half) / abs(half):.3g}")
 
 
 def transistor_runs(folder, header, netlist, window_clocks):
@@ -79,10 +130,7 @@ def transistor_runs(folder, header, netlist, window_clocks):
     square = read(run / "square.txt", needed=["v-sweep", "vdet"])
     found |= extract.square_law(square["v-sweep"], square["vdet"])
 
-    run = decks.run("model_burst", folder, header, netlist)
-    log = scalars(run / "run.log", ["det_before", "det_burst", "gate_rms"])
-    found["burst_detector_step_uv"] = (log["det_burst"] - log["det_before"]) * 1e6
-    found["burst_gate_peak_mv"] = log["gate_rms"] * numpy.sqrt(2) * 1e3
+    found |= burst(folder, header, netlist)
 
     samples = []
     for seed in range(1, OFFSET_SAMPLES + 1):
@@ -125,11 +173,10 @@ def model_runs(folder, params, found):
     output = simulate(vvp, folder, "step", "+mode=step", *die, *timing, "+noise_low_uv=0", "+noise_high_uv=0")
     model_latch = printed(output, "model_latch_step_uv") - printed(output, "model_before_uv")
     model_detector = printed(output, "model_detector_step_uv") - printed(output, "model_detector_before_uv")
-    transistor_latch = found["burst_detector_step_uv"] * found["chain_step_gain"]
     figures["model_latch_step_mv"] = model_latch / 1e3
-    figures["transistor_latch_step_mv"] = transistor_latch / 1e3
-    figures["step_error_pct"] = 100 * abs(model_latch - transistor_latch) / transistor_latch
-    figures["detector_step_error_pct"] = 100 * abs(model_detector - found["burst_detector_step_uv"]) / found["burst_detector_step_uv"]
+    figures["transistor_latch_step_mv"] = found["transistor_latch_step_uv"] / 1e3
+    figures["step_error_pct"] = extract.step_error(model_latch, found["transistor_latch_step_uv"])
+    figures["detector_step_error_pct"] = extract.step_error(model_detector, found["burst_detector_step_uv"])
 
     output = simulate(vvp, folder, "pattern", "+mode=pattern", *die)
     figures["pattern_null_code"] = printed(output, "null_code")
@@ -145,7 +192,8 @@ def model_runs(folder, params, found):
     measured = ber_run(vvp, folder, "ber", die, BIT_SEED, choices + table + band)
     null_code = int(printed(measured[0], "null_code"))
     measured = measured[1]
-    choice = levels.choose(measured[:len(choices)], noise)
+    choice, beyond = levels.choose(measured[:len(choices)], noise)
+    figures["level_at_end_42dbm"] = int(beyond)
     for point in measured[:len(choices)]:
         figures[f"ber_42dbm_level{point.level}"] = point.rate
     tables = {"levels": measured[len(choices):len(choices) + len(table)], "band": measured[len(choices) + len(table):]}
@@ -208,6 +256,13 @@ def write_tables(folder, corner, tables):
 
 
 def main():
+    if sys.argv[1:2] == ["converge"] and len(sys.argv) == 3:
+        try:
+            converge(sys.argv[2])
+        except MeasureError as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -233,17 +288,22 @@ def main():
           " the trim search's final votes; the low band is drawn once every that many clocks and the high band at every clock,"
           " both estimates")
     print(f"note: offsets of the model dies drawn from {OFFSET_SAMPLES} fixed-seed mismatch samples of the receiver at code -2")
-    print("note: the transistor step is the burst's detector step, front end, detector, stage 1 and bias at a 16 ps step,"
-          " times the whole receiver's latch-input over detector-output ratio for a baseband step")
+    print(f"note: the transistor step is amp2p - amp2n from {STEP_BEFORE_S * 1e9:g} ns to {STEP_READ_S * 1e6:g} us of the"
+          " burst, its carrier through the front end, detector, stage 1 and bias at a 16 ps step and its detector outputs"
+          f" replayed into stage 1, the DAC at code {STEP_CODE}, stage 2 and the latch, the slice bench's baseband run;"
+          " the model's step is read at the same times")
     for name in ("detector_gain", "detector_pole_hz", "stage1_gain", "stage1_pole_hz", "stage2_gain", "stage2_pole_hz",
                  "chain_gain", "chain_step_gain", "dac_step_uv", "half_shift", "dac_fit_error_uv", "nominal_offset_uv",
                  "code_zero_offset_uv", "noise_uv", "noise_split_hz", "noise_low_uv", "noise_high_uv", "offset_mean_uv", "offset_sigma_uv", "offset_largest_uv",
-                 "burst_detector_step_uv", "burst_gate_peak_mv"):
+                 "burst_detector_step_uv", "burst_gate_peak_mv", "baseband_cpu_s"):
         print(f"{name} = {found[name]:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"note: slicing level {figures['slice_level_42dbm']:.0f} is chosen for {SENSITIVITY_DBM:g} dBm among {LEVELS.start} to"
           f" {LEVELS.stop - 1} on {CHOICE_BITS} bits each, and ber_42dbm is counted on {BER_BITS} more")
+    if figures["level_at_end_42dbm"]:
+        print("note: that level is the end of those tried and its margins lean beyond it, so a level outside them"
+              " could do better than ber_42dbm")
     for level in LEVELS:
         held = levels.lowest_held([(point.dbm, point.rate) for point in tables["levels"] if point.level == level])
         reach = "at no power of the table" if held is None else f"from {held:g} dBm up"

@@ -76,7 +76,8 @@ def power_short_db(opening_sigma):
 
 def choose(candidates, noise_uv):
     """The point, one a level at one power, with the fewest bit errors; among equal counts, the one whose
-    smaller margin is the larger. A choice at the end of the levels tried whose margins lean beyond it raises.
+    smaller margin is the larger. Also whether it lies at the end of the levels tried with its margins leaning
+    beyond, where a level outside them could do better.
     """
     if not candidates:
         raise MeasureError("no slicing level to choose from")
@@ -87,10 +88,7 @@ def choose(candidates, noise_uv):
         raise MeasureError("a slicing level stands twice among those to choose from")
     best = min(candidates, key=lambda point: (point.rate, -min(margins(point, noise_uv))))
     one, zero = margins(best, noise_uv)
-    if best.level == max(levels) and one > zero or best.level == min(levels) and zero > one:
-        raise MeasureError(f"slicing level {best.level} is chosen at the end of the levels tried, {min(levels)} to "
-                           f"{max(levels)}, and its margins ('1' {one:.2f}, '0' {zero:.2f} sigma) lean beyond it")
-    return best
+    return best, best.level == max(levels) and one > zero or best.level == min(levels) and zero > one
 
 
 def lowest_held(rates, target=TARGET_BER):
