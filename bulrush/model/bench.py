@@ -166,7 +166,7 @@ def model_runs(folder, params, found):
     result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, SOURCES)], capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
-    die = [f"+params={params}", f"+offset_uv={found['nominal_offset_uv']:.4f}", f"+seed={NOISE_SEED}"]
+    die = [f"+params={params}", f"+offset_uv={found['nominal_offset_uv']:.4f}"]
     figures = {}
 
     timing = [f"+before_ns={STEP_BEFORE_S * 1e9:.3f}", f"+on_ns={STEP_ON_S * 1e9:.3f}", f"+read_ns={STEP_READ_S * 1e9:.3f}"]
@@ -178,7 +178,7 @@ def model_runs(folder, params, found):
     figures["step_error_pct"] = extract.step_error(model_latch, found["transistor_latch_step_uv"])
     figures["detector_step_error_pct"] = extract.step_error(model_detector, found["burst_detector_step_uv"])
 
-    output = simulate(vvp, folder, "pattern", "+mode=pattern", *die)
+    output = simulate(vvp, folder, "pattern", "+mode=pattern", *die, f"+seed={NOISE_SEED}")
     figures["pattern_null_code"] = printed(output, "null_code")
     figures["pattern_wakes"] = printed(output, "pattern_wakes")
     figures["pattern_idle_wakes"] = printed(output, "idle_wakes")
@@ -189,9 +189,7 @@ def model_runs(folder, params, found):
     choices = [(SENSITIVITY_DBM, CARRIER_HZ, CHOICE_BITS, level) for level in LEVELS]
     table = [(dbm, CARRIER_HZ, CURVE_BITS, level) for level in LEVELS for dbm in POWER_CURVE]
     band = [(SENSITIVITY_DBM, hz, CURVE_BITS, RECEIVER_LEVEL) for hz in FREQUENCY_CURVE]
-    measured = ber_run(vvp, folder, "ber", die, BIT_SEED, choices + table + band)
-    null_code = int(printed(measured[0], "null_code"))
-    measured = measured[1]
+    output, measured = ber_run(vvp, folder, "ber", die + [f"+seed={NOISE_SEED}"], BIT_SEED, choices + table + band)
     choice, beyond = levels.choose(measured[:len(choices)], noise)
     figures["level_at_end_42dbm"] = int(beyond)
     for point in measured[:len(choices)]:
@@ -199,7 +197,7 @@ def model_runs(folder, params, found):
     tables = {"levels": measured[len(choices):len(choices) + len(table)], "band": measured[len(choices) + len(table):]}
 
     # the figure on a fresh draw of bits and noise, so that the choice does not flatter it
-    figure_die = die[:-1] + [f"+seed={FIGURE_NOISE_SEED}", f"+null_code={null_code}"]
+    figure_die = die + [f"+seed={FIGURE_NOISE_SEED}", f"+null_code={printed(output, 'null_code'):.0f}"]
     point = ber_run(vvp, folder, "ber_42dbm", figure_die, FIGURE_BIT_SEED,
                     [(SENSITIVITY_DBM, CARRIER_HZ, BER_BITS, choice.level)])[1][0]
     one, zero = levels.margins(point, noise)
@@ -213,7 +211,7 @@ def model_runs(folder, params, found):
     rng = numpy.random.default_rng(TRIM_SEED)
     offsets = found["nominal_offset_uv"] + found["offset_sigma_uv"] * rng.standard_normal(TRIM_DIES)
     (folder / "trim_offsets.txt").write_text("".join(f"{value:.3f}\n" for value in offsets))
-    output = simulate(vvp, folder, "trim", "+mode=trim", *die, "+offsets=trim_offsets.txt")
+    output = simulate(vvp, folder, "trim", "+mode=trim", *die, f"+seed={NOISE_SEED}", "+offsets=trim_offsets.txt")
     dies = [(float(offset), int(code)) for _, offset, code in re.findall(r"^trim_die (\d+) (\S+) (-?\d+)$", output, re.MULTILINE)]
     if len(dies) != TRIM_DIES:
         raise MeasureError(f"the model trimmed {len(dies)} of {TRIM_DIES} dies")
@@ -289,9 +287,9 @@ def main():
           " both estimates")
     print(f"note: offsets of the model dies drawn from {OFFSET_SAMPLES} fixed-seed mismatch samples of the receiver at code -2")
     print(f"note: the transistor step is amp2p - amp2n from {STEP_BEFORE_S * 1e9:g} ns to {STEP_READ_S * 1e6:g} us of the"
-          " burst, its carrier through the front end, detector, stage 1 and bias at a 16 ps step and its detector outputs"
-          f" replayed into stage 1, the DAC at code {STEP_CODE}, stage 2 and the latch, the slice bench's baseband run;"
-          " the model's step is read at the same times")
+          f" burst, its carrier through the front end, detector, stage 1 and bias at a maximum step of {CARRIER_STEP}s and its"
+          f" detector outputs replayed into stage 1, the DAC at code {STEP_CODE}, stage 2 and the latch by the slice bench's"
+          " baseband run, whose replay that bench validates against the whole receiver; the model's step is read at the same times")
     for name in ("detector_gain", "detector_pole_hz", "stage1_gain", "stage1_pole_hz", "stage2_gain", "stage2_pole_hz",
                  "chain_gain", "chain_step_gain", "dac_step_uv", "half_shift", "dac_fit_error_uv", "nominal_offset_uv",
                  "code_zero_offset_uv", "noise_uv", "noise_split_hz", "noise_low_uv", "noise_high_uv", "offset_mean_uv", "offset_sigma_uv", "offset_largest_uv",
