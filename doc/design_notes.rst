@@ -497,7 +497,7 @@ Model step against the whole receiver
    and detn, and the slice bench's baseband deck replays them, a carrier
    period averaged, into stage 1, the DAC at code -2, stage 2 and the latch.
    The first replay ran that deck's whole 12.2 us and took 37.7 s of CPU, a
-   fifth of the model bench, for a step that is read at 1.445 us. The model
+   sixth of the model bench, for a step that is read at 1.445 us. The model
    bench now stops the baseband run at 1.5 us, which takes 5.4 s and gives
    the same amp2p - amp2n step of 83.61 mV at tt against the model's
    87.36 mV (4.5%). The burst at a maximum step of 8 ps gives 84.29 mV, 0.8%
@@ -513,6 +513,6 @@ Margin needed at -42 dBm
    side. At -42 dBm the model's best level, 2, leaves 2.98 sigma to the
    smallest '1' and 3.22 sigma to the largest '0', an opening of 6.20 sigma
    where 6.58 are needed, and counts 25 errors in 10,000 bits. The opening
-   grows with the input power, so 0.26 dB more would close it. The
+   grows with the input power, so about 0.26 dB more would close it. The
    receiver's level of 3 slices 1.6 sigma higher and gives 0.080 at
    -42 dBm. Figures are from the model bench at tt on commit 2bb3689.
