@@ -53,6 +53,7 @@ crossings: all
 # written to doc/slice_record.rst; about an hour and a half of one core
 slice-record: all
 	$(PYTHON) -m bulrush.slice_record convergence
+	$(PYTHON) -m bulrush.slice_record receiver
 	$(PYTHON) -m bulrush.slice_record validation
 	$(PYTHON) -m bulrush.slice_record document
 

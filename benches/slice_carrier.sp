@@ -51,6 +51,9 @@ vdelay delay 0 {bit_delay}
 vfrequency frequency 0 {carrier_hz}
 vstep step 0 {carrier_step}
 
+* a breakpoint every 10 ns bounds the step off the carrier, where the maximum step is a fiftieth of the run
+vbound bound 0 pwl(0 0 10n 1 r=0)
+
 .control
 set wr_singlescale
 set wr_vecnames

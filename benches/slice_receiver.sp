@@ -89,6 +89,9 @@ vfrequency frequency 0 {carrier_hz}
 vstep step 0 {carrier_step}
 voffset offset_target 0 {forced_offset}
 
+* a breakpoint every 10 ns bounds the step off the carrier, where the maximum step is a fiftieth of the run
+vbound bound 0 pwl(0 0 10n 1 r=0)
+
 .control
 * the logic's bridges would otherwise cut trtol from 7 to 1 for the whole circuit and slow the carrier
 set xtrtol=7

@@ -1,7 +1,8 @@
 """Recorded runs of the slice bench outside CI, and the record that they write.
 
     python3 -m bulrush.slice_record convergence [--corners tt,ss_cold,ff_hot]   the carrier step against half of it
-    python3 -m bulrush.slice_record validation                                  the bench against the whole receiver
+    python3 -m bulrush.slice_record receiver                                    the whole receiver, about an hour
+    python3 -m bulrush.slice_record validation                                  the bench against that run
     python3 -m bulrush.slice_record document                                    doc/slice_record.rst from both
 """
 
@@ -82,11 +83,15 @@ def convergence(corners):
     return results
 
 
-def validation():
+def receiver():
+    return simulate(RECEIVER_CONFIG, "slice_receiver", VALIDATION_CORNER, {"k_couple": 0}, OUT / "receiver")
+
+
+def validation(whole):
     bench = simulate(CONFIG, "slice", VALIDATION_CORNER, {"k_couple": 0}, OUT / "validation_bench")
-    receiver = simulate(RECEIVER_CONFIG, "slice_receiver", VALIDATION_CORNER, {"k_couple": 0}, OUT / "validation_receiver")
-    differing, largest = compare(bench, receiver)
-    return {"bench": bench, "receiver": receiver, "differing": differing, "largest_sigma": largest}
+    differing, largest = compare(bench, whole["results"])
+    return {"bench": bench, "receiver": whole["results"], "receiver_commit": whole["commit"], "differing": differing,
+            "largest_sigma": largest}
 
 
 def commit():
@@ -144,7 +149,8 @@ def document(converged, validated):
               f"The bench at {VALIDATION_CORNER} against the whole receiver with the carrier through every block at the "
               f"same steps (``signoff sim {RECEIVER_CONFIG} slice_receiver --corner {VALIDATION_CORNER} --at k_couple=0``). "
               f"The replay stands when every sample's decision is the same and each bit's margin lies within "
-              f"{MARGIN_TOLERANCE_SIGMA:g} sigma of the whole receiver's. Run on commit {validated['commit']}.", ""]
+              f"{MARGIN_TOLERANCE_SIGMA:g} sigma of the whole receiver's. The bench ran on commit {validated['commit']} and "
+              f"the whole receiver on commit {result['receiver_commit']}.", ""]
     rows = []
     for index, bit in enumerate(BITS):
         difference = (bench[f"bit{index}_margin_uv"] - receiver[f"bit{index}_margin_uv"]) / bench["sigma_uv"]
@@ -168,11 +174,13 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     steps = commands.add_parser("convergence")
     steps.add_argument("--corners", default=",".join(CORNERS))
+    commands.add_parser("receiver")
     commands.add_parser("validation")
     commands.add_parser("document")
     args = parser.parse_args(argv)
     actions = {"convergence": lambda: save("convergence", convergence(args.corners.split(","))),
-               "validation": lambda: save("validation", validation()),
+               "receiver": lambda: save("receiver", receiver()),
+               "validation": lambda: save("validation", validation(load("receiver"))),
                "document": lambda: DOCUMENT.write_text(document(load("convergence"), load("validation")))}
     try:
         actions[args.command]()

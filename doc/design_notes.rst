@@ -364,6 +364,38 @@ Worst coupling of the margins
    own error on the carrier amplitude, so the margin rows run at all three
    couplings rather than at the one that the .ac run names.
 
+Carrier step of the slice bench
+   A 16 ps maximum step over the whole 12.2 us window of the carrier run
+   (front end, detector, stage 1 and bias) would cost about 9 minutes, most
+   of it off the carrier. A bench capacitor driven with a keyed sine, whose
+   truncation error was to hold the step near 16 ps while the carrier is on,
+   gave steps between 9 and 22 ps with a quarter of the time points rejected,
+   and a detector step of 1.578 mV in 71 s where a plain 16 ps maximum gave
+   1.597 mV in 60 s (1.45 us burst of the model bench's burst deck at tt,
+   ngspice alone). ngspice reads the variable nostepsizelimit again whenever
+   a stopped transient resumes, so the carrier deck now stops 20 ns before
+   and after each burst and switches the maximum step between the output
+   step (16 ps) and a fiftieth of the run. A stop condition stays true once
+   met, so each one is deleted before the next is set.
+
+Steps off the carrier
+   With the maximum step at a fiftieth of the run (244 ns) off the carrier,
+   the whole-receiver deck decided samples of the first and last bits
+   wrongly while their margins were right, two bit errors at tt (ngspice
+   alone), because the latch's regeneration fell between wide steps. A
+   bench source with a breakpoint every 10 ns now bounds the step off the
+   carrier in the carrier deck and the whole-receiver deck. Its breakpoints
+   on the carrier cost about 1% more time points and move the detector step
+   by under 0.01%.
+
+Stage 1's load in the carrier run
+   The carrier run first loaded stage 1 with its wire capacitance only. Its
+   detector step at the end of the first '1' was 1509.8 uV against
+   1588.7 uV with stage 2 on stage 1, and 1571.0 uV against 1588.7 uV at the
+   end of the '11' (carrier runs at tt, ngspice alone), because the unloaded
+   stage 1 carries its gain to higher frequencies and its Miller capacitance
+   slows the hold node. Stage 2 is now stage 1's load in the carrier run.
+
 Supply dips in the start-up deck
    The first deck chose the ramp or the dip waveform with ngspice's .if,
    which broke the substitution of the kit's own parameters, so every run
@@ -473,7 +505,8 @@ Carrier step in a burst
    compares against a 16 ps burst on the front end, the detector and stage 1
    as its load, multiplied by the whole chain's baseband gain, because a
    16 ps burst on the whole receiver takes about 11 minutes a corner. The
-   slice bench keeps the default step, which signoff/pending records.
+   slice bench kept the default step at first, and now runs the carrier at
+   16 ps in a run of its own (Carrier step of the slice bench).
 
 Front end on the drawn detector
    The front end was tuned on the schematic detector's gate load. The drawn
