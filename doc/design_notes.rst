@@ -382,6 +382,38 @@ Worst coupling of the margins
    own error on the carrier amplitude, so the margin rows run at all three
    couplings rather than at the one that the .ac run names.
 
+Carrier step of the slice bench
+   A 16 ps maximum step over the whole 12.2 us window of the carrier run
+   (front end, detector, stage 1 and bias) would cost about 9 minutes, most
+   of it off the carrier. A bench capacitor driven with a keyed sine, whose
+   truncation error was to hold the step near 16 ps while the carrier is on,
+   gave steps between 9 and 22 ps with a quarter of the time points rejected,
+   and a detector step of 1.578 mV in 71 s where a plain 16 ps maximum gave
+   1.597 mV in 60 s (1.45 us burst of the model bench's burst deck at tt,
+   ngspice alone). ngspice reads the variable nostepsizelimit again whenever
+   a stopped transient resumes, so the carrier deck now stops 20 ns before
+   and after each burst and switches the maximum step between the output
+   step (16 ps) and a fiftieth of the run. A stop condition stays true once
+   met, so each one is deleted before the next is set.
+
+Steps off the carrier
+   With the maximum step at a fiftieth of the run (244 ns) off the carrier,
+   the whole-receiver deck decided samples of the first and last bits
+   wrongly while their margins were right, two bit errors at tt (ngspice
+   alone), because the latch's regeneration fell between wide steps. A
+   bench source with a breakpoint every 10 ns now bounds the step off the
+   carrier in the carrier deck and the whole-receiver deck. Its breakpoints
+   on the carrier cost about 1% more time points and move the detector step
+   by under 0.01%.
+
+Stage 1's load in the carrier run
+   The carrier run first loaded stage 1 with its wire capacitance only. Its
+   detector step at the end of the first '1' was 1509.8 uV against
+   1588.7 uV with stage 2 on stage 1, and 1571.0 uV against 1588.7 uV at the
+   end of the '11' (carrier runs at tt, ngspice alone), because the unloaded
+   stage 1 carries its gain to higher frequencies and its Miller capacitance
+   slows the hold node. Stage 2 is now stage 1's load in the carrier run.
+
 Supply dips in the start-up deck
    The first deck chose the ramp or the dip waveform with ngspice's .if,
    which broke the substitution of the kit's own parameters, so every run
@@ -491,7 +523,8 @@ Carrier step in a burst
    compares against a 16 ps burst on the front end, the detector and stage 1
    as its load, multiplied by the whole chain's baseband gain, because a
    16 ps burst on the whole receiver takes about 11 minutes a corner. The
-   slice bench keeps the default step, which signoff/pending records.
+   slice bench kept the default step at first, and now runs the carrier at
+   16 ps in a run of its own (Carrier step of the slice bench).
 
 Front end on the drawn detector
    The front end was tuned on the schematic detector's gate load. The drawn
@@ -555,3 +588,30 @@ Model speed
    Function calls and automatic tasks cost microseconds each in Icarus, and
    the first model took minutes for the bit error rate. The model now steps
    with static tasks, decay factors computed once and $countones.
+
+Model step against the whole receiver
+   The model's step was compared with the burst's detector step times a
+   baseband gain from the same block runs that set the model's stage gains,
+   so the baseband half agreed by construction. The burst now records detp
+   and detn, and the slice bench's baseband deck replays them, a carrier
+   period averaged, into stage 1, the DAC at code -2, stage 2 and the latch.
+   The first replay ran that deck's whole 12.2 us and took 37.7 s of CPU, a
+   sixth of the model bench, for a step that is read at 1.445 us. The model
+   bench now stops the baseband run at 1.5 us, which takes 5.4 s and gives
+   the same amp2p - amp2n step of 83.61 mV at tt against the model's
+   87.36 mV (4.5%). The burst at a maximum step of 8 ps gives 84.29 mV, 0.8%
+   above the 16 ps figure (``python3 -m bulrush.model.bench converge`` on
+   that run's folder). All figures are from the model bench at tt on commit
+   2bb3689 with the extracted core.
+
+Margin needed at -42 dBm
+   The first shortfall of sensitivity_42dbm was read against 3.09 sigma a
+   side, the margin at which one sample errs once in 1000. A bit errs when
+   either of its two decided samples does, and '1' and '0' bits each carry
+   half the rate, so a level in the middle of the opening needs 3.29 sigma a
+   side. At -42 dBm the model's best level, 2, leaves 2.98 sigma to the
+   smallest '1' and 3.22 sigma to the largest '0', an opening of 6.20 sigma
+   where 6.58 are needed, and counts 25 errors in 10,000 bits. The opening
+   grows with the input power, so about 0.26 dB more would close it. The
+   receiver's level of 3 slices 1.6 sigma higher and gives 0.080 at
+   -42 dBm. Figures are from the model bench at tt on commit 2bb3689.

@@ -288,14 +288,56 @@ def test_written_params_hold_every_name(tmp_path):
 
 # the model runs' printed lines
 
-def test_printed_figure_and_bit_counts():
-    output = "null_code = -2\nber_point -42.000 2.440000e+09 87 1000\nber_point -41.000 2.440000e+09 2 1000\n"
-    assert bench.printed(output, "null_code") == -2
-    assert bench.ber_points(output) == [(-42.0, 2.44e9, 87, 1000), (-41.0, 2.44e9, 2, 1000)]
+def test_printed_figure():
+    assert bench.printed("null_code = -2\nmodel_before_uv = 12.5\n", "null_code") == -2
 
 
-def test_missing_or_garbled_lines_fail():
+def test_missing_or_garbled_figure_fails():
     with pytest.raises(MeasureError, match="printed no null_code"):
         bench.printed("null_code = \n", "null_code")
-    with pytest.raises(MeasureError, match="no bit error counts"):
-        bench.ber_points("ber_point -42.000 2.44e9 eighty 1000\n")
+
+
+# the step at the burst's reads
+
+def test_step_between_reads_the_record_at_both_times():
+    time = numpy.linspace(0, 1.5e-6, 1501)
+    values = 0.01 + 0.08 * (time > 15e-9) * (1 - numpy.exp(-(time - 15e-9) / 100e-9))
+    assert extract.step_between(time, values, 5e-9, 1.445e-6) == pytest.approx(0.08, rel=1e-4)
+    assert extract.step_between(time, values, 5e-9, 115e-9) == pytest.approx(0.08 * (1 - math.exp(-1)), rel=1e-3)
+    assert extract.step_between(time, -values, 5e-9, 1.445e-6) == pytest.approx(-0.08, rel=1e-4)
+
+
+def test_step_outside_or_out_of_order_fails():
+    time = numpy.linspace(0, 1.4e-6, 141)
+    with pytest.raises(MeasureError, match="misses a read"):
+        extract.step_between(time, time, 5e-9, 1.445e-6)
+    with pytest.raises(MeasureError, match="not after its start"):
+        extract.step_between(time, time, 1.0e-6, 5e-9)
+    with pytest.raises(MeasureError, match="does not rise"):
+        extract.step_between(time[::-1], time, 5e-9, 1.0e-6)
+
+
+def test_step_error_in_either_order():
+    assert extract.step_error(88.0, 80.0) == pytest.approx(10.0)
+    assert extract.step_error(72.0, 80.0) == pytest.approx(10.0)
+    assert extract.step_error(80.0, 88.0) == pytest.approx(100 * 8 / 88)
+    with pytest.raises(MeasureError, match="not positive"):
+        extract.step_error(80.0, -80.0)
+
+
+def test_burst_deck_keys_and_reads_where_the_model_does():
+    deck = (ROOT / "benches" / "model_burst.sp").read_text()
+    start = float(re.search(r"^\.param burst_start=(\d+)n$", deck, re.M)[1]) * 1e-9
+    edge = re.search(r"^venv envelope 0 pwl\(0 0 \{burst_start\} 0 \{burst_start\+(\d+)n\} 1\)$", deck, re.M)
+    assert bench.STEP_ON_S == pytest.approx(start + float(edge[1]) * 1e-9 / 2)
+    assert bench.STEP_BEFORE_S < start
+    assert bench.BURST_TRAN % bench.CARRIER_STEP in deck
+    stop = float(re.search(r"^tran 10n (\S+)u 0 ", deck, re.M)[1]) * 1e-6
+    assert bench.STEP_READ_S < stop
+    baseband = (ROOT / "benches" / "slice_baseband.sp").read_text()
+    assert all(old in baseband for old in bench.BASEBAND_STOP)
+
+
+def test_convergence_without_a_finished_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        bench.converge(tmp_path)

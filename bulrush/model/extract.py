@@ -22,14 +22,20 @@ NAMES = ("detector_gain", "detector_pole_hz", "stage1_gain", "stage1_pole_hz", "
 NOISE_TOTAL_TOLERANCE = 0.01
 
 
+def record(axis, values, least, name, kind=float):
+    """Both columns as arrays; fewer than least points, unequal lengths or an axis that does not rise raise."""
+    axis = numpy.asarray(axis, float)
+    values = numpy.asarray(values, kind)
+    if len(axis) < least or len(axis) != len(values):
+        raise MeasureError(f"{name} needs {least} or more points, one a value of its axis")
+    if numpy.any(numpy.diff(axis) <= 0):
+        raise MeasureError(f"the axis of {name} does not rise")
+    return axis, values
+
+
 def bandwidth(frequency, response):
     """Low-frequency gain and -3 dB frequency of a response; the gain is signed by its real part."""
-    frequency = numpy.asarray(frequency, float)
-    response = numpy.asarray(response, complex)
-    if len(frequency) < 3 or len(frequency) != len(response):
-        raise MeasureError("a response needs three or more points, one a frequency")
-    if numpy.any(numpy.diff(frequency) <= 0):
-        raise MeasureError("the frequencies of a response do not rise")
+    frequency, response = record(frequency, response, 3, "a response", complex)
     low = response[0]
     if abs(low.imag) > 0.1 * abs(low.real):
         raise MeasureError(f"the response at {frequency[0]:.3g} Hz is not real ({low:.4g}), so the sweep starts too high")
@@ -223,3 +229,21 @@ def trim_statistics(step_uv, dies):
                         "trim_residual_sigma_uv": float(residuals.std()),
                         "trim_not_nearest": int(numpy.count_nonzero(codes != nearest)),
                         "trim_off_fraction": float(numpy.count_nonzero(codes != nearest)) / len(dies)}}
+
+
+def step_between(time, values, before, after):
+    """values at after less values at before, interpolated; both times must lie inside the record."""
+    time, values = record(time, values, 2, "a step record")
+    if not before < after:
+        raise MeasureError(f"the step is read at {after * 1e9:.4g} ns, not after its start at {before * 1e9:.4g} ns")
+    if before < time[0] or after > time[-1]:
+        raise MeasureError(f"the record runs from {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns, which misses a read at "
+                           f"{before * 1e9:.4g} or {after * 1e9:.4g} ns")
+    return float(numpy.interp(after, time, values) - numpy.interp(before, time, values))
+
+
+def step_error(model, transistor):
+    """The model's step against the transistors', in percent of the transistors'."""
+    if not transistor > 0:
+        raise MeasureError(f"the transistor step is {transistor:.4g}, not positive, so the burst did not reach the latch input")
+    return 100 * abs(model - transistor) / transistor
