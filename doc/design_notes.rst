@@ -520,11 +520,14 @@ Carrier step in a burst
    At ngspice's default step the trapezoidal rule shaves the 2.44 GHz carrier,
    and a burst at -38 dBm gives a detector step of 1.08 mV at tt where a
    16 ps step gives 1.60 mV (model bench's burst deck). The model's step row
-   compares against a 16 ps burst on the front end, the detector and stage 1
-   as its load, multiplied by the whole chain's baseband gain, because a
-   16 ps burst on the whole receiver takes about 11 minutes a corner. The
-   slice bench kept the default step at first, and now runs the carrier at
-   16 ps in a run of its own (Carrier step of the slice bench).
+   first compared against a 16 ps burst on the front end, the detector and
+   stage 1 as its load, multiplied by the whole chain's baseband gain,
+   because a 16 ps burst on the whole receiver takes about 11 minutes a
+   corner. That gain came from the same block runs as the model's, so the
+   comparison is now made with the burst replayed into the rest of the
+   receiver (Model step against the whole receiver). The slice bench kept
+   the default step at first, and now runs the carrier at 16 ps in a run of
+   its own (Carrier step of the slice bench).
 
 Front end on the drawn detector
    The front end was tuned on the schematic detector's gate load. The drawn
