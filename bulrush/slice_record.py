@@ -25,6 +25,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 VALIDATION_CORNER = "tt"
 STEP_TOLERANCE_PCT = 2.0
 MARGIN_TOLERANCE_SIGMA = 0.2
+# every row parameter is given, so that signoff runs the one case and not each row's own
+CASE = {"k_couple": 0, "forced_offset": 0, "rf_dbm": -38, "bit_delay": 0, "carrier_hz": 2.44e9}
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
 SAMPLES = re.compile(r"^samples of (?P<name>\w+): (?P<value>\S+)$")
 
@@ -46,8 +48,8 @@ def printed(text):
 def simulate(config, bench, corner, at, out):
     """Runs one bench through signoff sim and returns the figures that its command printed."""
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), "-j", "1"]
-    for name, value in at.items():
-        command += ["--at", f"{name}={value}"]
+    for name, value in (CASE | at).items():
+        command += ["--at", f"{name}={value:g}"]
     result = subprocess.run(command, capture_output=True, text=True)
     (Path(out).parent / f"{Path(out).name}.console.txt").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     logs = sorted(Path(out, "spec", bench).glob("*/command.log"))
