@@ -103,9 +103,12 @@ def commit():
     return result.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
-def save(name, results):
+def save(name, run):
+    """Runs the record and saves its results with the commit that it started on."""
+    started = commit()
+    results = run()
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"{name}.json").write_text(json.dumps({"commit": commit(), "results": results}, indent=1))
+    (OUT / f"{name}.json").write_text(json.dumps({"commit": started, "results": results}, indent=1))
 
 
 def load(name):
@@ -180,9 +183,9 @@ def main(argv=None):
     commands.add_parser("validation")
     commands.add_parser("document")
     args = parser.parse_args(argv)
-    actions = {"convergence": lambda: save("convergence", convergence(args.corners.split(","))),
-               "receiver": lambda: save("receiver", receiver()),
-               "validation": lambda: save("validation", validation(load("receiver"))),
+    actions = {"convergence": lambda: save("convergence", lambda: convergence(args.corners.split(","))),
+               "receiver": lambda: save("receiver", receiver),
+               "validation": lambda: save("validation", lambda: validation(load("receiver"))),
                "document": lambda: DOCUMENT.write_text(document(load("convergence"), load("validation")))}
     try:
         actions[args.command]()

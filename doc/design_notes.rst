@@ -366,17 +366,19 @@ Worst coupling of the margins
 
 Carrier step of the slice bench
    A 16 ps maximum step over the whole 12.2 us window of the carrier run
-   (front end, detector, stage 1 and bias) would cost about 9 minutes, most
-   of it off the carrier. A bench capacitor driven with a keyed sine, whose
-   truncation error was to hold the step near 16 ps while the carrier is on,
-   gave steps between 9 and 22 ps with a quarter of the time points rejected,
-   and a detector step of 1.578 mV in 71 s where a plain 16 ps maximum gave
-   1.597 mV in 60 s (1.45 us burst of the model bench's burst deck at tt,
-   ngspice alone). ngspice reads the variable nostepsizelimit again whenever
-   a stopped transient resumes, so the carrier deck now stops 20 ns before
-   and after each burst and switches the maximum step between the output
-   step (16 ps) and a fiftieth of the run. A stop condition stays true once
-   met, so each one is deleted before the next is set.
+   (front end, detector, stage 1 and bias) would cost about 6.5 minutes, 2.8
+   of them off the carrier (from 1.45 us runs with and without the carrier at
+   16 ps, the model bench's burst deck at tt, ngspice alone). A bench
+   capacitor driven with a keyed sine, whose truncation error was to hold the
+   step near 16 ps while the carrier is on, gave steps between 9 and 22 ps
+   with a quarter of the time points rejected, and a detector step of 1.578 mV
+   in 71 s where a plain 16 ps maximum gave 1.597 mV in 60 s (1.45 us burst of
+   the model bench's burst deck at tt, ngspice alone). ngspice reads the
+   variable nostepsizelimit again whenever a stopped transient resumes, so the
+   carrier deck now stops 20 ns before and after each burst and switches the
+   maximum step between the output step (16 ps) and a fiftieth of the run. A
+   stop condition stays true once met, so each one is deleted before the next
+   is set.
 
 Steps off the carrier
    With the maximum step at a fiftieth of the run (244 ns) off the carrier,
@@ -390,11 +392,15 @@ Steps off the carrier
 
 Stage 1's load in the carrier run
    The carrier run first loaded stage 1 with its wire capacitance only. Its
-   detector step at the end of the first '1' was 1509.8 uV against
-   1588.7 uV with stage 2 on stage 1, and 1571.0 uV against 1588.7 uV at the
-   end of the '11' (carrier runs at tt, ngspice alone), because the unloaded
-   stage 1 carries its gain to higher frequencies and its Miller capacitance
-   slows the hold node. Stage 2 is now stage 1's load in the carrier run.
+   detector step at the end of the first '1' was 1509.8 uV against 1588.7 uV
+   with stage 2 on stage 1, and 1571.0 uV against 1588.7 uV at the end of the
+   '11' (carrier runs at tt, ngspice alone), so the hold node settles more
+   slowly when stage 1's outputs are unloaded. The outputs reach the hold node
+   through the stage-1 pair's gate-drain capacitance. Stage 2 is now stage 1's
+   load in the carrier run. The DAC at the slicing code would raise both
+   figures to 1597.4 uV (0.55%, 0.08 sigma of the noise estimate) at about
+   four times the CPU time of the run, so the carrier run leaves it out, and
+   the whole-receiver record holds the difference to its 0.2 sigma.
 
 Supply dips in the start-up deck
    The first deck chose the ramp or the dip waveform with ngspice's .if,
