@@ -15,6 +15,8 @@ vdd vdd 0 {vdd}
 
 * detector outputs of the carrier run, one carrier period averaged, through a source impedance far under the
 * detector's own, so that stage 1 sees them as recorded; replay.txt holds time, detp and detn
+* the replay stands in for the detector only because the slice bench record, which runs the carrier through the
+* whole receiver once, finds the same decisions and margins
 areplay %vd([replay_p 0 replay_n 0]) replay
 .model replay filesource(file="replay.txt" amploffset=[0 0] amplscale=[1 1] timeoffset=0 timescale=1
 + timerelative=false amplstep=false)

@@ -378,7 +378,8 @@ Carrier step of the slice bench
    carrier deck now stops 20 ns before and after each burst and switches the
    maximum step between the output step (16 ps) and a fiftieth of the run. A
    stop condition stays true once met, so each one is deleted before the next
-   is set.
+   is set, and the stop times cross into the transient as variables, since
+   its plot holds no vectors of the operating point.
 
 Steps off the carrier
    With the maximum step at a fiftieth of the run (244 ns) off the carrier,

@@ -31,9 +31,8 @@ REPLAY = "replay.txt"
 # the detector's level is read as its mean over this window before the carrier starts and before it stops
 LEVEL_WINDOW = 50e-9
 BURSTS = ((2e-6, 4e-6), (6e-6, 10e-6))
-RECORD = "doc/slice_record.rst"
-NOTE = (f"the baseband run replays the carrier run's detector outputs into stage 1, which the whole-receiver run of "
-        f"{RECORD} allows; the noise is an estimate from .noise, since ngspice has no periodic noise analysis")
+NOTE = ("the baseband run replays the carrier run's detector outputs into stage 1, which only the whole-receiver run of "
+        "the slice bench record allows; the noise is an estimate from .noise, since ngspice has no periodic noise analysis")
 
 # row parameters, signoff's names, and the decks that take them
 ROW_PARAMETERS = {"k_couple": (STATIC, CARRIER, RECEIVER), "forced_offset": (STATIC, RECEIVER), "rf_dbm": (CARRIER, RECEIVER),
@@ -313,7 +312,8 @@ def main(argv=None):
     except MeasureError as error:
         print(f"slice: {error}", file=sys.stderr)
         return 1
-    print(f"note: {NOTE}")
+    if args.command != "receiver":
+        print(f"note: {NOTE}")
     for name, value in found.items():
         if isinstance(value, str):
             print(f"samples of {name[:-8]}: {value}")
