@@ -57,7 +57,7 @@ set corner_temp = $&run_temp
 option temp=27
 let target = v(offset_target)
 set target_text = $&target
-let forced_current = 0
+set current_run = 0
 if abs(target) > 0
   op
   let base = v(xrx.detp) - v(xrx.detn)
@@ -75,6 +75,7 @@ if abs(target) > 0
   let forced_offset_uv = (v(xrx.detp) - v(xrx.detn) - $base_text) * 1e6
   print forced_offset_uv
 end
+let forced_current = $current_run
 print forced_current
 
 * null by a static sweep at 27 C, half step on
