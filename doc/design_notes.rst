@@ -403,6 +403,13 @@ Stage 1's load in the carrier run
    four times the CPU time of the run, so the carrier run leaves it out, and
    the whole-receiver record holds the difference to its 0.2 sigma.
 
+Forced current of the static run
+   The static deck first set the forced current as a vector before its
+   sizing, and each operating point of the sizing opened a plot without it,
+   so the runs with a forced offset printed no current for the carrier run
+   and failed (range cases at ff_hot, slice bench). The current now crosses
+   the operating points as a variable, as the offset target does.
+
 Supply dips in the start-up deck
    The first deck chose the ramp or the dip waveform with ngspice's .if,
    which broke the substitution of the kit's own parameters, so every run
