@@ -267,3 +267,15 @@ def test_logic_line_between_rails_fails():
         measure.check_logic_code(20.5, 20.5, 0.0, 4, 1.8)
     with pytest.raises(MeasureError, match="not numbers"):
         measure.check_logic_code(float("nan"), 20.0, 0.0, 4, 1.8)
+
+
+def test_baseband_deck_takes_a_fixed_code_without_the_logic():
+    replace = measure.assignments(measure.BASEBAND, {"null_code": -2, "slice_code": 1, "use_logic": 0})
+    assert replace[".param use_logic=1\n"] == ".param use_logic=0\n"
+    assert replace[".param slice_code=3\n"] == ".param slice_code=1\n"
+
+
+def test_logic_include_inlined_with_the_root():
+    (include, text), = measure.logic_inline().items()
+    assert include.startswith(".include") and include.endswith('normal_logic.sp"\n')
+    assert "$ROOT" not in text and f"{measure.decks.ROOT}/build/cosim/bw_logic_cosim.so" in text
