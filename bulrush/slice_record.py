@@ -133,8 +133,9 @@ def document(converged, validated):
              "core as Magic extracts it and the other blocks as schematics, with ``k_couple`` = 0.", "",
              "Carrier step", "------------", "",
              f"Each corner's detector step, at the end of the first '1' and of the '11', at the bench's step and at "
-             f"half of it, from the slice bench's own carrier run (``signoff sim {CONFIG} slice --corner CORNER --at "
-             f"k_couple=0``, and ``--at carrier_step={CARRIER_STEP / 2:g}`` for half the step). A step is converged when "
+             f"half of it, from the slice bench's own carrier run (``signoff sim {CONFIG} slice --corner CORNER`` with every "
+             f"row parameter given, at its default and ``k_couple`` = 0, and with ``carrier_step`` = {CARRIER_STEP / 2:g} for "
+             f"half the step). A step is converged when "
              f"both detector steps lie within {STEP_TOLERANCE_PCT:g}% of those at half the step. "
              f"Run on commit {converged['commit']}.", ""]
     rows = []
@@ -152,7 +153,8 @@ def document(converged, validated):
     bench, receiver = result["bench"], result["receiver"]
     lines += ["", "Replay against the whole receiver", "---------------------------------", "",
               f"The bench at {VALIDATION_CORNER} against the whole receiver with the carrier through every block at the "
-              f"same steps (``signoff sim {RECEIVER_CONFIG} slice_receiver --corner {VALIDATION_CORNER} --at k_couple=0``). "
+              f"same steps (``signoff sim {RECEIVER_CONFIG} slice_receiver --corner {VALIDATION_CORNER} --at k_couple=0``), "
+              f"and the bench in the same case. "
               f"The replay stands when every sample's decision is the same and each bit's margin lies within "
               f"{MARGIN_TOLERANCE_SIGMA:g} sigma of the whole receiver's. The bench ran on commit {validated['commit']} and "
               f"the whole receiver on commit {result['receiver_commit']}.", ""]
