@@ -25,6 +25,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 VALIDATION_CORNER = "tt"
 STEP_TOLERANCE_PCT = 2.0
 MARGIN_TOLERANCE_SIGMA = 0.2
+# every row parameter is given, so that signoff runs the one case and not each row's own
+CASE = {"k_couple": 0, "forced_offset": 0, "rf_dbm": -38, "bit_delay": 0, "carrier_hz": 2.44e9}
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
 SAMPLES = re.compile(r"^samples of (?P<name>\w+): (?P<value>\S+)$")
 
@@ -46,8 +48,8 @@ def printed(text):
 def simulate(config, bench, corner, at, out):
     """Runs one bench through signoff sim and returns the figures that its command printed."""
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), "-j", "1"]
-    for name, value in at.items():
-        command += ["--at", f"{name}={value}"]
+    for name, value in (CASE | at).items():
+        command += ["--at", f"{name}={value:g}"]
     result = subprocess.run(command, capture_output=True, text=True)
     (Path(out).parent / f"{Path(out).name}.console.txt").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
     logs = sorted(Path(out, "spec", bench).glob("*/command.log"))
@@ -101,9 +103,12 @@ def commit():
     return result.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
-def save(name, results):
+def save(name, run):
+    """Runs the record and saves its results with the commit that it started on."""
+    started = commit()
+    results = run()
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / f"{name}.json").write_text(json.dumps({"commit": commit(), "results": results}, indent=1))
+    (OUT / f"{name}.json").write_text(json.dumps({"commit": started, "results": results}, indent=1))
 
 
 def load(name):
@@ -128,8 +133,9 @@ def document(converged, validated):
              "core as Magic extracts it and the other blocks as schematics, with ``k_couple`` = 0.", "",
              "Carrier step", "------------", "",
              f"Each corner's detector step, at the end of the first '1' and of the '11', at the bench's step and at "
-             f"half of it, from the slice bench's own carrier run (``signoff sim {CONFIG} slice --corner CORNER --at "
-             f"k_couple=0``, and ``--at carrier_step={CARRIER_STEP / 2:g}`` for half the step). A step is converged when "
+             f"half of it, from the slice bench's own carrier run (``signoff sim {CONFIG} slice --corner CORNER`` with every "
+             f"row parameter given, at its default and ``k_couple`` = 0, and with ``carrier_step`` = {CARRIER_STEP / 2:g} for "
+             f"half the step). A step is converged when "
              f"both detector steps lie within {STEP_TOLERANCE_PCT:g}% of those at half the step. "
              f"Run on commit {converged['commit']}.", ""]
     rows = []
@@ -147,7 +153,8 @@ def document(converged, validated):
     bench, receiver = result["bench"], result["receiver"]
     lines += ["", "Replay against the whole receiver", "---------------------------------", "",
               f"The bench at {VALIDATION_CORNER} against the whole receiver with the carrier through every block at the "
-              f"same steps (``signoff sim {RECEIVER_CONFIG} slice_receiver --corner {VALIDATION_CORNER} --at k_couple=0``). "
+              f"same steps (``signoff sim {RECEIVER_CONFIG} slice_receiver --corner {VALIDATION_CORNER} --at k_couple=0``), "
+              f"and the bench in the same case. "
               f"The replay stands when every sample's decision is the same and each bit's margin lies within "
               f"{MARGIN_TOLERANCE_SIGMA:g} sigma of the whole receiver's. The bench ran on commit {validated['commit']} and "
               f"the whole receiver on commit {result['receiver_commit']}.", ""]
@@ -178,9 +185,9 @@ def main(argv=None):
     commands.add_parser("validation")
     commands.add_parser("document")
     args = parser.parse_args(argv)
-    actions = {"convergence": lambda: save("convergence", convergence(args.corners.split(","))),
-               "receiver": lambda: save("receiver", receiver()),
-               "validation": lambda: save("validation", validation(load("receiver"))),
+    actions = {"convergence": lambda: save("convergence", lambda: convergence(args.corners.split(","))),
+               "receiver": lambda: save("receiver", receiver),
+               "validation": lambda: save("validation", lambda: validation(load("receiver"))),
                "document": lambda: DOCUMENT.write_text(document(load("convergence"), load("validation")))}
     try:
         actions[args.command]()
