@@ -11,6 +11,7 @@ import json
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .crossings import list_table
@@ -75,14 +76,15 @@ def compare(bench, receiver):
     return differing, largest
 
 
-def convergence(corners):
-    results = {}
-    for corner in corners:
-        bench = simulate(CONFIG, "slice", corner, {"k_couple": 0}, OUT / f"convergence_{corner}")
-        half = simulate(CONFIG, "slice", corner, {"k_couple": 0, "carrier_step": CARRIER_STEP / 2},
-                        OUT / f"convergence_{corner}_half")
-        results[corner] = {"bench": bench, "half": half, "error_pct": step_error_pct(bench, half)}
-    return results
+def convergence(corners, jobs=1):
+    cases = {(corner, half): ({"k_couple": 0, "carrier_step": CARRIER_STEP / 2} if half else {"k_couple": 0},
+                              OUT / f"convergence_{corner}{'_half' if half else ''}")
+             for corner in corners for half in (False, True)}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {key: pool.submit(simulate, CONFIG, "slice", key[0], at, out) for key, (at, out) in cases.items()}
+        found = {key: run.result() for key, run in runs.items()}
+    return {corner: {"bench": found[corner, False], "half": found[corner, True],
+                     "error_pct": step_error_pct(found[corner, False], found[corner, True])} for corner in corners}
 
 
 def receiver():
@@ -181,11 +183,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     steps = commands.add_parser("convergence")
     steps.add_argument("--corners", default=",".join(CORNERS))
+    steps.add_argument("--jobs", type=int, default=1, help="runs at once, one core each")
     commands.add_parser("receiver")
     commands.add_parser("validation")
     commands.add_parser("document")
     args = parser.parse_args(argv)
-    actions = {"convergence": lambda: save("convergence", lambda: convergence(args.corners.split(","))),
+    actions = {"convergence": lambda: save("convergence", lambda: convergence(args.corners.split(","), args.jobs)),
                "receiver": lambda: save("receiver", receiver),
                "validation": lambda: save("validation", lambda: validation(load("receiver"))),
                "document": lambda: DOCUMENT.write_text(document(load("convergence"), load("validation")))}
