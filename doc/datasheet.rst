@@ -162,6 +162,38 @@ once for that many clocks and the rest at every clock, both estimated from
 statistics below show how often a die ends one code off and how large its
 residual is.
 
+Slicing level
+-------------
+
+slice_level sets the threshold above the null in DAC steps, about 1.5 sigma
+of the noise at the detector output each. The design value of 3 holds the
+model's bit error rate at 1e-3 or below from -42 dBm up at tt and ss_cold and
+from -41 dBm up at ff_hot. A level of 2 serves inputs about 1 dB weaker at tt
+and ss_cold, but at ff_hot it leaves the '0' only 2.9 sigma under the
+threshold, so about 2e-3 of the bits there are false '1's at any input.
+Levels 4 to 6 need -41 to -39 dBm and put the threshold 1.5 sigma further
+from the noise with each step, which suits a link that must not wake on
+noise. Level 1 never reaches 1e-3. The tables below come from the model
+bench in the sign-off run, each point 1000 bits on the nominal die trimmed in
+test mode.
+
+.. include:: slicing_levels.rst
+
+Measurement of the slice figures
+--------------------------------
+
+A carrier transient is only as good as its time step, and ngspice's default
+step loses a third of the detector step at 2.44 GHz. The slice bench
+therefore runs the carrier through the blocks that it reaches (front end,
+detector, stage 1 with stage 2 as its load, and the bias) at a maximum step
+of 16 ps while the carrier is on, and drives stage 1, the DAC, stage 2, the
+latch and bw_logic from that run's detector outputs. The null, the gain and
+the noise come from a static run of the whole receiver. The Slice bench
+record gives the detector step within 1.2% of a run at 8 ps at every corner,
+and at tt the same decision on every sample as a run of the whole receiver
+at the same step, with every margin within 0.2 sigma of it. The replay of
+the detector outputs is allowed by that record alone.
+
 Results
 -------
 
@@ -183,14 +215,16 @@ same sign-off run, and says so in its corner.
 
 .. figure:: datasheet_front_end.png
 
-   S11 and the peak differential gate voltage at -38 dBm over the band, from
-   the s11 bench at each corner with no coupling to the match inductor.
+   Peak differential gate voltage at -38 dBm (solid) and S11 (dashed) from
+   2.2 to 2.7 GHz, from the frontend bench on the extracted detector at each
+   corner with no coupling to the match inductor. The band is shaded, and the
+   legend gives each corner's peak frequency.
 
 .. figure:: datasheet_sensitivity.png
 
    Bit error rate of the model against input power at 2.44 GHz and against
    carrier frequency at -42 dBm, each point 1000 bits, on the nominal die
-   trimmed in test mode.
+   trimmed in test mode, at the slicing level of 3.
 
 .. figure:: datasheet_dac.png
 
@@ -232,9 +266,6 @@ Limitations
 -----------
 
 The items that are not met or not built stand in signoff/pending, which CI
-prints. They include the -42 dBm stretch sensitivity, which the model misses,
-a front end tuned on the schematic detector's gate load, whose peak the
-extracted gate wiring moves to about 2.35 GHz, a slice bench whose default
-time step reads the detector step low, a model step compared with block runs
-rather than the whole receiver, and margins that the supply can move while it
-ramps.
+prints. They include the -42 dBm stretch sensitivity, which the model misses
+at ff_hot, margins that the supply can move while it ramps, and a trim-mode
+bench whose static code is still read at the stage-2 outputs.

@@ -94,16 +94,17 @@ of signoff/pending that holds it open.
      - margin risk
      - The hold capacitor is no larger than the stage-1 gate load, so the
        detector pole is at least 2 MHz.
-     - A 1011 burst at -10 dBm among the crossings run outside CI, in the
-       second release.
+     - A 1011 burst at -10 dBm among the crossings run outside CI, and
+       rows overload_slice and overload_margin_zero at ss_cold in CI.
    * - DR8
      - 6 us of carrier through about 200 devices costs 7 to 20 minutes a
        slice run, and a layout fault caught by residual_offset would rerun 96
        trim runs.
      - margin risk
-     - The slice bench sets no global maximum time step, its measured
-       single-core time sets its minutes, and the layout fault is aimed at
-       LVS.
+     - The slice bench runs the carrier only through the blocks that it
+       reaches, at 16 ps only while the carrier is on, and drives the rest
+       of the chain from their outputs. Its measured single-core time sets
+       its minutes, and the layout fault is aimed at LVS.
      - The CPU time of each bench, measured on one core and recorded in the
        README.
    * - R1
@@ -187,9 +188,9 @@ of signoff/pending that holds it open.
        and stage 1 runs at twice the current with half the load, so it
        leaves saturation twice as fast at the same gain.
      - The 1011 burst at -10 dBm with the phase stepped by 0.1 us among the
-       crossings (doc/crossings.rst). Its worst phase is not a row of the CI
-       run yet, because one run takes about 45 minutes of a core, and the
-       pending list says so.
+       crossings (doc/crossings.rst), and its worst phase (bits 0.4 us late)
+       at ss_cold as rows overload_slice and overload_margin_zero, now at a
+       converged carrier step.
    * - DR13
      - dac_lsb held only the nominal die. On 16 fixed-seed samples the
        largest step reached 213.5 uV at tt and 216.5 uV at ff_hot, mostly
@@ -207,19 +208,36 @@ of signoff/pending that holds it open.
        there, against 1.599 mV at a maximum step of 16 ps and 1.614 mV at
        8 ps, so every slice figure comes from a '1' a third too small.
      - blocks a requirement
-     - Not built yet. The carrier is to run only through the front end,
-       detector, stage 1 and bias at a step shown converged, with the rest
-       of the chain driven from the detector outputs once validated against
-       the whole receiver.
-     - Open, as slice_rf_step in signoff/pending.
+     - The slice bench runs the carrier only through the front end, the
+       detector, stage 1 with stage 2 on it, and the bias, at a maximum step
+       of 16 ps from 20 ns before each burst to 20 ns after it. Stage 1, the
+       DAC, stage 2, the latch and bw_logic are then driven from that run's
+       detector outputs, averaged over a carrier period and fed through
+       1 kohm. A static run of the whole receiver gives the null, the gain
+       and the noise with the detector live.
+     - Rows slice_tt, slice, margin_one, margin_zero and the range rows, all
+       from the new bench, and the Slice bench record (doc/slice_record.rst):
+       the detector step within 1.2% of a run at 8 ps at every corner, and at
+       tt the same decision on every sample as the whole receiver run at the
+       same step, each margin within 0.2 sigma of it.
    * - DR15
      - The kQ tool tuned the front end on the schematic detector. The drawn
        detector adds about 12.8 fF a gate, so the gate voltage peaks near
        2.35 GHz and falls across the band (37.0 mV at 2.44 GHz at tt).
      - blocks a requirement
-     - Not built yet. The kQ tool is to tune on the extracted detector's
-       gate load, with the gate wiring as short as the matching allows.
-     - Open, as front_end_detuned in signoff/pending.
+     - The kQ tool tunes on the gate load of the extracted detector with
+       stage 1 on its outputs (116.1 fF to ground and 2.75 fF between the
+       gates, gate_load bench at tt), read from a committed file that
+       ``make gateload`` writes. The pair and replica are drawn in two
+       fingers of W 28 um, L 1 um instead of four of W 14 um, L 2 um, with
+       the same gate area, which shortens the gate buses. The tool then
+       gives 40.85 mV at nominal and 36.86 mV in its worst case.
+     - Rows gate_peak (the gate voltage's peak inside 2.40 to 2.48 GHz at
+       tt and every coupling), gate_band_min (the band's lowest gate voltage
+       at least 30 mV at every corner and coupling), gate_load_current (the
+       extracted load within 1% of the committed one) and band_edge_margin
+       (both margins at ff_hot, 2.40 GHz and a coupling of -0.05, where the
+       gate voltage is lowest).
    * - DR16
      - residual_offset read the zero of the stage-2 outputs, so the latch's
        own offset was left out. One trim-mode die tripped 29 mV below zero
@@ -277,9 +295,13 @@ of signoff/pending that holds it open.
        baseband gain from the same block runs that set the model's stage
        gains, so the baseband half agreed by construction.
      - margin risk
-     - Not built yet. The model is to be compared with the latch-input step
-       of a whole-receiver transistor run at a converged carrier step.
-     - Open, as model_step_reference in signoff/pending.
+     - The model bench's burst (front end, detector, stage 1 and bias at a
+       16 ps step) is replayed into stage 1, the DAC, stage 2 and the latch
+       through the slice bench's baseband deck at the null code, and the
+       model's step is read at the same two times as amp2p - amp2n.
+     - Row model_step at every corner, and a convergence run of the burst at
+       8 ps (0.81% on the latch-input step at tt, model bench's converge
+       command).
    * - DR20
      - The model drew independent noise at every clock, while noise below
        about 200 kHz is common to the nine votes of a trim decision, so its

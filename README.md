@@ -1,6 +1,6 @@
 # bulrush-wake
 
-bulrush-wake is a 2.44 GHz on-off-keyed wake-up receiver for a sky130 wearable patch chip. It listens continuously on 15.9 uW at typical, 14.1 uW of it in the receiver and the rest in its logic, slices OOK wake-up bits at 500 kb/s and -38 dBm from a 50 ohm antenna, and hands each decision to the chip's logic, which matches an 8-bit pattern so that the main radio can sleep. A production tester trims the slicing threshold through a test mode.
+bulrush-wake is a 2.44 GHz on-off-keyed wake-up receiver for a sky130 wearable patch chip. It listens continuously on 15.95 uW at typical, 14.14 uW of it in the receiver and the rest in its logic, slices OOK wake-up bits at 500 kb/s and -38 dBm from a 50 ohm antenna, and hands each decision to the chip's logic, which matches an 8-bit pattern so that the main radio can sleep. A production tester trims the slicing threshold through a test mode.
 
 A passive front end (series match inductor, shunt MIM capacitor and a centre-tapped balun, chosen by the two-port kQ-product method) steps the antenna signal up into a gate-driven subthreshold NMOS envelope detector. An undriven replica of the detector gives the reference, so detector and replica form a differential baseband pair. Two open-loop stages with res_high_po loads amplify it, a 31-unit thermometer DAC with a fixed midscale shift moves the slicing threshold at the stage-1 outputs, and a StrongARM latch clocked at 2 MHz slices it. A weak-inversion beta multiplier with start-up feeds every block, the detector's vb stack included, and its start-up acts again whenever vb falls after a supply dip.
 
@@ -23,64 +23,75 @@ The DAC code c runs from -16 to +15. With half low its threshold, referred to th
 | Figure | Value | Run |
 |---|---|---|
 | DAC step, nominal die | 173.3 uV largest, 165.2 uV smallest | dac bench at tt, extracted core, no mismatch (`signoff sim signoff/bulrush.toml dac --corner tt --samples 0` on commit b8bc5f9) |
-| untrimmed offset at the latch's decision, one sigma | 0.68 mV | trim bench at tt and 0 C, 16 fixed-seed samples, extracted core, in the sign-off run of commit 31a0fec |
+| untrimmed offset at the latch's decision, one sigma | 0.56 mV | trim bench at tt, 0 C and 1.62 V, 16 fixed-seed samples, extracted core, in the sign-off run of commit 2662259 |
 | offset range covered | 14 steps of either sign, 2.4 mV at ff_hot | range rows below |
 
 ## Results
 
-Every figure below comes from the whole sign-off run of commit 31a0fec (`signoff run signoff/bulrush.toml`, part of `make check`, run by `bash .ci/run` on a clean clone with an empty HOME), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), unless a row says otherwise. The run ended SIGNOFF PASS on the receiver and on each drawn cell. Transistor rows simulate the drawn core (detector, first stage, DAC) from its Magic extraction and the other blocks from their schematics; the latch rows simulate the latch schematic alone; model rows run the real-number model; logic rows run bw_logic in Icarus or through the flow. Where a row has conditions or samples, the worst is given. doc/datasheet_results.rst has the same figures, generated from the run's values.
+Every figure below comes from the whole sign-off run of commit 2662259 (`signoff run signoff/bulrush.toml`, part of `make check`, run by `bash .ci/run` on a clean clone with an empty HOME), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 70 C, low R and C), unless a row says otherwise. The run ended SIGNOFF PASS on the receiver and on each drawn cell. Transistor rows simulate the drawn core (detector, first stage, DAC) from its Magic extraction and the other blocks from their schematics; the latch rows simulate the latch schematic alone; model rows run the real-number model; logic rows run bw_logic in Icarus or through the flow. Where a row has conditions or samples, the worst is given. doc/datasheet_results.rst has the same figures, generated from the run's values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | slice_tt, slice: bit errors, 0 1011 0 at 500 kb/s and -38 dBm, k_couple -0.05, 0, 0.05 | 0 | 0 | 0 | 0 | transistors |
-| margin_one: smallest decided '1' over the threshold, same runs | at least 3.1 sigma | 4.62 | 5.33 | 3.59 | transistors |
-| margin_zero: smallest decided '0' under the threshold, same runs | at least 3.1 sigma | 4.88 | 5.33 | 4.32 | transistors |
+| margin_one: smallest decided '1' over the threshold, same runs | at least 3.1 sigma | 15.18 | 17.57 | 12.06 | transistors |
+| margin_zero: smallest decided '0' under the threshold, same runs | at least 3.1 sigma | 4.92 | 5.37 | 4.35 | transistors |
 | range_slice: bit errors with an offset of -2.2 and +2.2 mV to null | 0 | | | 0 | transistors |
-| range_margin_one, range_margin_zero: the same runs | at least 3.1 sigma | | | 3.27, 3.64 | transistors |
-| residual_offset: at the latch's decision, code found at 27 C and 1.8 V, read at 0 and 70 C at 1.62 and 1.98 V, 16 samples | at most 250 uV | 124.2 | 119.6 | 121.2 | transistors |
-| offset_untrimmed (printed): at the latch's decision, same runs | none | 1410 | 1413 | 1407 | transistors |
+| range_margin_one, range_margin_zero: the same runs | at least 3.1 sigma | | | 11.64, 3.55 | transistors |
+| overload_slice: bit errors, 1011 at -10 dBm with the bits 0.4 us late | 0 | | 0 | | transistors |
+| overload_margin_zero: the '0' after each strong '1', same run | at least 3.1 sigma | | 5.04 | | transistors |
+| band_edge_margin: smaller margin at 2.40 GHz with k_couple -0.05 | at least 3.1 sigma | | | 4.35 | transistors |
+| gate_peak: frequency of the largest gate voltage, k_couple -0.05, 0, 0.05 | 2.40 to 2.48 GHz | 2.428 to 2.438 | | | transistors, ac |
+| gate_band_min: lowest gate voltage over the band, every coupling | at least 30 mV | 40.40 | 40.10 | 40.40 | transistors, ac |
+| gate_load_current: extracted gate load against the committed one | at most 1% | 0.0001 | | | transistors, ac |
+| residual_offset: at the latch's decision, code found at 27 C and 1.8 V, read at 0 and 70 C at 1.62 and 1.98 V, 16 samples | at most 250 uV | 110.1 | 100.1 | 106.2 | transistors |
+| offset_untrimmed (printed): at the latch's decision, same runs | none | 1308 | 1311 | 1304 | transistors |
 | latch_offset: latch offset over the nominal gain of 52.6, one sigma of 16 samples | at most 100 uV | 59.7 | 53.5 | 67.2 | latch schematic alone |
 | latch_decision: clock edge to dout for 1 mV beyond the flip, 16 samples | at most 250 ns | 2.78 | 4.26 | 2.11 | latch schematic alone |
-| dac_lsb: largest step on 16 samples, referred to the detector output | at most 200 uV | 184.6 | | | transistors |
-| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.96 | -9.49 | -10.48 | transistors |
-| bias_startup: the last bias current at 90% after a 1 us ramp | at most 20 us | 4.76 | 5.92 | 3.73 | transistors |
-| bias_startup_dip: the same after the supply returns from 20 us at 1.0 V or 0.5 V | at most 20 us | 6.03 | 9.15 | 4.60 | transistors |
-| bias_settle: every bias current within 10% of its operating point after the ramp | at most 24 us | 16.50 | 18.07 | 15.78 | transistors |
-| bias_settle_dip: the same after each dip | at most 24 us | 18.23 | 22.33 | 16.98 | transistors |
+| dac_lsb: largest step on 16 samples, referred to the detector output | at most 200 uV | 188.2 | | | transistors |
+| s11: worst over 2.40 to 2.48 GHz, k_couple -0.05, 0, 0.05 | at most -6 dB | -9.97 | -10.32 | -9.60 | transistors |
+| bias_startup: the last bias current at 90% after a 1 us ramp | at most 20 us | 4.83 | 5.97 | 3.79 | transistors |
+| bias_startup_dip: the same after the supply returns from 20 us at 1.0 V or 0.5 V | at most 20 us | 6.11 | 9.24 | 4.67 | transistors |
+| bias_settle: every bias current within 10% of its operating point after the ramp | at most 24 us | 16.54 | 17.98 | 15.80 | transistors |
+| bias_settle_dip: the same after each dip | at most 24 us | 18.50 | 22.32 | 16.78 | transistors |
 | ref_loop: phase margin of the flat DAC reference loop | at least 45 deg | 63.6 | 67.0 | 59.5 | transistors |
-| power: listening, clock and bw_logic running | at most 16 uW | 14.12 | | | transistors, logic through d_cosim |
-| trim_mode_residual: bw_logic's search on the receiver, read through the latch at 27 C, 2 samples | at most 250 uV | 75.9 | 62.4 | 85.8 | transistors, logic through d_cosim |
-| trim_mode_code (printed): shifted-out code less the trim_mode bench's static code | none | 0 | 0 | 1 | transistors, logic through d_cosim |
+| power: listening, clock and bw_logic running | at most 16 uW | 14.14 | | | transistors, logic through d_cosim |
+| trim_mode_residual: bw_logic's search on the receiver, read through the latch at 27 C, 2 samples | at most 250 uV | 29.6 | 45.5 | 26.3 | transistors, logic through d_cosim |
+| trim_mode_code (printed): shifted-out code less the trim_mode bench's static code | none | 0 | 0 | 0 | transistors, logic through d_cosim |
 | model_pattern: bw_logic flags the full 8-bit pattern at -38 dBm around the model | at least 1 | 1 | 1 | 1 | model |
-| model_step: model's baseband step against a transistor burst | at most 15 % | 4.29 | 4.22 | 4.66 | model against transistors |
-| model_trim_residual: largest residual of bw_logic's search over 1000 model dies at 27 C | at most 200 uV | 182.3 | 165.6 (printed) | 162.7 (printed) | model |
-| model_trim_off (printed): share of those dies not on the nearest code | none | 0.188 | 0.172 | 0.195 | model |
-| sensitivity_42dbm (stretch): bit error rate at -42 dBm, 10,000 bits | at most 0.001 | 0.083 | 0.034 | 0.184 | model |
+| model_step: model's baseband step against the burst replayed into the rest of the receiver | at most 15 % | 2.67 | 3.16 | 2.12 | model against transistors |
+| model_trim_residual: largest residual of bw_logic's search over 1000 model dies at 27 C | at most 200 uV | 165.7 | 172.4 (printed) | 185.3 (printed) | model |
+| model_trim_off (printed): share of those dies not on the nearest code | none | 0.177 | 0.155 | 0.206 | model |
+| sensitivity_42dbm (stretch): bit error rate at -42 dBm, 10,000 bits, at the level of sensitivity_level | at most 0.001 | 0.0004 | 0.0001 | 0.0021 | model |
+| sensitivity_level (printed): slicing level that the model chose for -42 dBm | none | 3 | 3 | 2 | model |
 | logic_bench: failures of the self-checking bench | 0 | 0 | | | logic with the model, Icarus |
 | logic_reset: outputs unknown after reset | 0 | 0 | | | logic, Icarus |
 | logic_setup_slack, logic_hold_slack: slow and fast corners, 5% derate | at least 0 ns | 194.4, 0.19 | | | flow, routed layout |
 | logic_route: routing violations | 0 | 0 | | | flow, routed layout |
 | logic_power: flow estimate at typical, 1.8 V and 27 C | at most 2 uW | 1.81 | | | flow, routed layout |
 
-The latch rows ran at tt alone in that run. They were then given every corner, and the ss_cold and ff_hot figures above come from the whole sign-off run of commit 60778e4, with the same circuits, which gave the same figures at tt. The transistors draw 14.12 uW and the flow estimates bw_logic at 1.81 uW, so the chip listens on 15.93 uW at tt.
+The transistors draw 14.14 uW and the flow estimates bw_logic at 1.81 uW, so the chip listens on 15.95 uW at tt. The printed row sensitivity_shortfall (the rise of input power that would open the '1' to '0' distance at -42 dBm to twice 3.29 sigma) is 0 dB at every corner.
 
-The residual is read through the latch: each trial is an operating point and one clock edge, the code is the one on which the test-mode search ends, found at 27 C and 1.8 V, and the residual is the offset at which the latch flips with that code held, read at both supply ends and referred to the detector output. The untrimmed offset at the latch's decision is 680 uV one sigma at tt and 0 C over the 16 samples. Of that, the latch's own share lies between -99 and +127 uV at the detector output (trim bench, tt), where the minimum-size latch of the third release gave -564 to +695 uV.
+The slice bench runs the carrier only through the blocks that it reaches (front end, detector, stage 1 with stage 2 as its load, and the bias) at a maximum step of 16 ps while the carrier is on, and drives stage 1, the DAC, stage 2, the latch and bw_logic from that run's detector outputs; the null, the gain and the noise come from a static run of the whole receiver. doc/slice_record.rst (Slice bench record, made by `make slice-record` outside CI on commits b469b60 and 2662259) shows the detector step within 1.2% of a run at 8 ps at every corner, and at tt the same decision on every sample as the whole receiver run at the same step, with each bit's margin within 0.033 sigma of it. Against the old bench, which ran the whole receiver at ngspice's default step, the detector step at tt rose from about 1.08 mV to 2.18 mV, of which about 0.5 mV is the converged step and the rest the retuned front end. The '1' margins therefore rose from 4.62, 5.33 and 3.59 sigma (sign-off run of commit 31a0fec) to 15.18, 17.57 and 12.06 sigma, while the '0' margins, which the threshold sets, stayed within 0.04 sigma (4.88, 5.33 and 4.32 before). The range rows moved from 3.27 and 3.64 to 11.64 and 3.55 sigma.
 
-The stretch row sensitivity_42dbm is missed: about 1e-3 is reached near -41 dBm at tt (doc/datasheet_sensitivity.png). The rows with samples run them at tt unless they name their corners. At tt the slice bench found the null at code -2, sliced at code 1, and measured a gain of 52.6 from the detector output to the latch input and a noise estimate of 107 uV rms there over 1 kHz to 1 GHz (100 uV at ss_cold and 117 uV at ff_hot). The model splits that estimate at 105 kHz, one over the samples of the search's last step: 25.4 uV below, drawn once for 19 clocks, and 105.8 uV above, drawn at every clock, at tt (model bench). The kQ tool gives 40.0 mV peak differential at the gates at nominal and 36.4 mV in its worst case over the MIM corners of the kit, gate load at 10% and k_couple of -0.05, 0 and 0.05, with S11 of -11.3 dB at nominal (`python3 -m bulrush.kq choose`); with the drawn detector's wiring the model bench's transistor burst reads 37.0 mV at tt, which signoff/pending records.
+The residual is read through the latch: each trial is an operating point and one clock edge, the code is the one on which the test-mode search ends, found at 27 C and 1.8 V, and the residual is the offset at which the latch flips with that code held, read at both supply ends and referred to the detector output. The untrimmed offset at the latch's decision is 564 uV one sigma at tt, 0 C and 1.62 V over the 16 samples. Of that, the latch's own share lies between -118 and +96 uV at the detector output (trim bench, tt).
 
-Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. The range rows force an offset of plus and minus 2.2 mV at the detector output (3.2 sigma of the trim samples read at the decision) on the nominal die. The same pattern at -10 dBm, with the clock-to-bit phase stepped by 0.1 us at ss_cold, is run among the crossings (doc/crossings.rst) and not in CI, because one such run takes about 45 minutes of a core: it gives no bit error at any phase and a '0' margin of 4.7 sigma at the worst phase, with the bits 0.4 us late. The crossings were not run again on this receiver.
+The kQ tool tunes the front end on the gate load of the extracted detector with stage 1 on its outputs, 116.1 fF to ground and 2.75 fF between the gates (gate_load bench at tt, written to circuits/detector_gate_load.txt by `make gateload`). It gives 40.85 mV peak differential at the gates at nominal and 36.86 mV in its worst case over the MIM corners of the kit, gate load at 10% and k_couple of -0.05, 0 and 0.05, with S11 of -11.53 dB at nominal (`python3 -m bulrush.kq choose`). The frontend bench puts the peak between 2.420 and 2.447 GHz at every corner and coupling on the extracted core.
+
+The stretch row sensitivity_42dbm is missed at ff_hot alone. At each corner the model bench chooses the slicing level with the fewest errors at -42 dBm on 5000 bits, then counts 10,000 more at that level. At ff_hot the '1' to '0' distance at -42 dBm is 6.86 sigma of the noise estimate, more than the 6.58 sigma that two halves of 3.29 sigma need, but the level moves the threshold in steps of 1.44 sigma there, so the best level (2) leaves 3.98 sigma to the '1' and 2.88 sigma to the '0', and 20 of its 21 errors are on '0's. doc/slicing_levels.rst gives the bit error rate against input power at each level and corner. The rows with samples run them at tt unless they name their corners. At tt the slice bench found the null at code -2, sliced at code 1, and measured a gain of 52.8 from the detector output to the latch input and a noise estimate of 105 uV rms there over 1 kHz to 1 GHz (99 uV at ss_cold and 115 uV at ff_hot). The model splits that estimate at 105 kHz, one over the samples of the search's last step: 24.8 uV below, drawn once for 19 clocks, and 102.2 uV above, drawn at every clock, at tt (model bench).
+
+Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. The range rows force an offset of plus and minus 2.2 mV at the detector output (3.9 sigma of the trim samples read at the decision) on the nominal die. The overload rows send the same pattern at -10 dBm with the bits 0.4 us late at ss_cold, the worst clock-to-bit phase of the crossings' sweep (doc/crossings.rst, made on an earlier receiver at the default step). The crossings were not run again on this receiver.
 
 Each drawn cell is also signed off alone by its own configuration, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in netgen:
 
 | Cell | Size | Wiring (extracted) | Own row | Worst corner |
 |---|---|---|---|---|
-| bw_detector | 148.1 x 39.0 um | 178 fF | detector pole with the stage-1 gates as load, at least 2 MHz | 2.40 MHz at ff_hot |
+| bw_detector | 147.9 x 49.9 um | 173 fF | detector pole with the stage-1 gates as load, at least 2 MHz | 2.58 MHz at ff_hot |
 | bw_amp1 | 5569 um^2 | 182 fF | stage-1 output pole with the stage-2 and DAC loads, at least 1.2 MHz | 2.68 MHz at ss_cold |
 | bw_dac | 204.2 x 56.0 um | 787 fF | largest step of the output current between adjacent codes at 80 nA, 3.20 to 3.76 nA | 3.64 nA at ff_hot |
 
 The planted layout fault (tests/faults/layout_dac_drain_on_neighbour_pair.patch, one unit's drain on the neighbouring switch pair) is caught by LVS, and the planted start-up fault (the injector on the mirror gate) fails bias_startup at every corner, and the dip rows with it. The pictures are doc/layout_detector.png, doc/layout_amp1.png and doc/layout_dac.png.
 
-The planted model fault (tests/faults/bias_dac_reference_width.patch, the output device of the DAC reference drawn four times as wide, so every DAC step is four times too large) fails model_pattern at every corner, and the planted logic fault (tests/faults/logic_matcher_on_every_clock.patch, the matcher's bit register loaded on every clock) fails logic_bench.
+The planted model fault (tests/faults/bias_dac_reference_width.patch, the output device of the DAC reference drawn four times as wide, so every DAC step is four times too large) fails model_trim_residual at tt, where the model's largest residual becomes 403 uV, and the planted logic fault (tests/faults/logic_matcher_on_every_clock.patch, the matcher's bit register loaded on every clock) fails logic_bench.
 
 Rows not met, open design items and parts not built are listed in signoff/pending, which CI prints.
 
