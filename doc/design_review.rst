@@ -299,9 +299,10 @@ of signoff/pending that holds it open.
        16 ps step) is replayed into stage 1, the DAC, stage 2 and the latch
        through the slice bench's baseband deck at the null code, and the
        model's step is read at the same two times as amp2p - amp2n.
-     - Row model_step at every corner, and a convergence run of the burst at
-       8 ps (0.81% on the latch-input step at tt, model bench's converge
-       command).
+     - Row model_step at every corner (at most 3.16% in the sign-off run of
+       commit 2662259), and a convergence run of the burst at 8 ps (0.81% on
+       the latch-input step at tt, ``python3 -m bulrush.model.bench
+       converge`` on commit 2e0baac, before the front end was retuned).
    * - DR20
      - The model drew independent noise at every clock, while noise below
        about 200 kHz is common to the nine votes of a trim decision, so its

@@ -75,7 +75,7 @@ The slice bench runs the carrier only through the blocks that it reaches (front 
 
 The residual is read through the latch: each trial is an operating point and one clock edge, the code is the one on which the test-mode search ends, found at 27 C and 1.8 V, and the residual is the offset at which the latch flips with that code held, read at both supply ends and referred to the detector output. The untrimmed offset at the latch's decision is 564 uV one sigma at tt, 0 C and 1.62 V over the 16 samples. Of that, the latch's own share lies between -118 and +96 uV at the detector output (trim bench, tt).
 
-The kQ tool tunes the front end on the gate load of the extracted detector with stage 1 on its outputs, 116.1 fF to ground and 2.75 fF between the gates (gate_load bench at tt, written to circuits/detector_gate_load.txt by `make gateload`). It gives 40.85 mV peak differential at the gates at nominal and 36.86 mV in its worst case over the MIM corners of the kit, gate load at 10% and k_couple of -0.05, 0 and 0.05, with S11 of -11.53 dB at nominal (`python3 -m bulrush.kq choose`). The frontend bench puts the peak between 2.420 and 2.447 GHz at every corner and coupling on the extracted core.
+The kQ tool tunes the front end on the gate load of the extracted detector with stage 1 on its outputs, 116.1 fF to ground and 2.75 fF between the gates (gate_load bench at tt, written to circuits/detector_gate_load.txt by `make gateload`). It gives 40.85 mV peak differential at the gates at nominal and 36.86 mV in its worst case over the MIM corners of the kit, gate load at 10% and k_couple of -0.05, 0 and 0.05, with S11 of -11.53 dB at nominal (`python3 -m bulrush.kq choose`). In the sign-off run the frontend bench puts the peak between 2.420 and 2.447 GHz at every corner and coupling on the extracted core.
 
 The stretch row sensitivity_42dbm is missed at ff_hot alone. At each corner the model bench chooses the slicing level with the fewest errors at -42 dBm on 5000 bits, then counts 10,000 more at that level. At ff_hot the '1' to '0' distance at -42 dBm is 6.86 sigma of the noise estimate, more than the 6.58 sigma that two halves of 3.29 sigma need, but the level moves the threshold in steps of 1.44 sigma there, so the best level (2) leaves 3.98 sigma to the '1' and 2.88 sigma to the '0', and 20 of its 21 errors are on '0's. doc/slicing_levels.rst gives the bit error rate against input power at each level and corner. The rows with samples run them at tt unless they name their corners. At tt the slice bench found the null at code -2, sliced at code 1, and measured a gain of 52.8 from the detector output to the latch input and a noise estimate of 105 uV rms there over 1 kHz to 1 GHz (99 uV at ss_cold and 115 uV at ff_hot). The model splits that estimate at 105 kHz, one over the samples of the search's last step: 24.8 uV below, drawn once for 19 clocks, and 102.2 uV above, drawn at every clock, at tt (model bench).
 
@@ -119,12 +119,14 @@ On a fresh machine, from the project's root:
 | sign-off of the receiver and of each drawn cell | `python3 -m pip install -r requirements.txt && make signoff` |
 | the tests | `python3 -m pip install -r requirements.txt && make test` |
 | the crossings, outside CI | `make crossings` (about an hour on 4 cores) |
+| the slice bench record, outside CI | `make slice-record` (about 40 minutes of 7 cores) |
+| the detector's gate load for the kQ tool, after a layout change | `make gateload` |
 | the logic bench and reset test alone | `make logic` |
 | the datasheet's plots and results table, after a sign-off run | `make datasheet` |
 
 `make check` runs the tests and the sign-off, and is the test command that CI runs (`bash .ci/run`, which installs the Python packages in a virtual environment of its own first). `make bench BENCH=slice CORNER=ss_cold` runs one bench at one corner while designing.
 
-`make all` builds what the circuits and benches are made from: the gm/ID tables (`build/gmid/`, from ngspice sweeps of nfet_01v8 and pfet_01v8 at tt and 27 C), the front-end values (`circuits/frontend_values.spice`, written by the kQ tool from an ngspice .ac run of the detector's gate load and the kit's MIM corners), the sample clock (`benches/clock.sp`, written by `bulrush.clockwave`) and the layout (`build/layout/`, never committed). The front-end values and the clock are committed, and CI fails if they differ from what their generators make. The pictures doc/layout_*.png are made by `$PYTHON_EXE -m layout.plot build/layout/CELL.gds doc/layout_CELL.png`.
+`make all` builds what the circuits and benches are made from: the gm/ID tables (`build/gmid/`, from ngspice sweeps of nfet_01v8 and pfet_01v8 at tt and 27 C), the front-end values (`circuits/frontend_values.spice`, written by the kQ tool from the committed gate load of the extracted detector, circuits/detector_gate_load.txt, and the kit's MIM corners), the sample clock (`benches/clock.sp`, written by `bulrush.clockwave`) and the layout (`build/layout/`, never committed). The front-end values and the clock are committed, and CI fails if they differ from what their generators make. The pictures doc/layout_*.png are made by `$PYTHON_EXE -m layout.plot build/layout/CELL.gds doc/layout_CELL.png`.
 
 ## Files
 
@@ -144,24 +146,23 @@ On a fresh machine, from the project's root:
 
 ## CPU time
 
-`time bash .ci/run` on a clean clone of commit 31a0fec with an empty HOME, on an otherwise idle machine of 8 cores, took 31.5 min of wall time and 201 CPU-minutes (199.0 min user and 2.1 min system), so it missed the 30 minutes that CI aims at by 1.5 min. The same run on commit 60778e4, whose later changes are the latch rows at every corner and documents, took 28.9 min and 181.6 CPU-minutes (179.5 min user and 2.1 min system) and ended SIGNOFF PASS with the same figures, so the run lies at the 30 minutes and not clearly within them (signoff/pending, ci_time). The table gives the wall time of each run of the sign-off, read from the times of its run folder's files, with every core busy; a busy machine slows each ngspice run against a run alone. The planted faults took 4.0 min in all.
+`time bash .ci/run` on a clean clone of commit 3ff978e with an empty HOME, on an otherwise idle machine of 8 cores, took 27.8 min of wall time and 176.6 CPU-minutes (174.3 min user and 2.3 min system), within the 30 minutes and 200 CPU-minutes that CI aims at, and ended SIGNOFF PASS on the receiver and on each drawn cell with the figures of the run of commit 2662259 (the commits between change the order of the rows in signoff/bulrush.toml, the row that judges the DAC reference fault, and documents). The table gives each bench as its runs in CI times the CPU time of one run on one core. The slice and model figures are the CPU time that each run printed in that CI run; the others come from one run of the bench at tt alone (`signoff sim signoff/bulrush.toml BENCH --corner tt -j 1`, user and system time), trim_mode after the clock of commit 6108167.
 
-| Bench | Runs in CI | Wall time a run | Wall time in all |
+| Bench | Runs in CI | CPU time a run | CPU time in all |
 |---|---|---|---|
-| slice | 3 corners and 3 couplings, and 2 forced offsets at ff_hot | 8.1 to 9.2 min | 93.6 min |
-| trim | 3 corners, 2 temperatures, 16 samples | 0.38 to 0.74 min | 51.9 min |
-| trim_mode | 3 corners, 2 samples | 4.7 to 5.2 min | 29.4 min |
-| model | 3 corners, and 3 more for the planted fault | 2.2 to 2.3 min | 6.7 min |
-| dac | tt, 16 samples | 0.26 to 0.40 min | 5.1 min |
-| flow | once | 3.0 min | 3.0 min |
-| startup | 3 corners, a ramp and two dips each, and the same 9 runs for the planted fault | 0.20 to 0.30 min | 2.3 min |
-| latch | tt, 16 samples | 2 to 3 s | 0.5 min |
-| power | tt | 0.28 min | 0.28 min |
-| s11, refloop | 3 corners, s11 at 3 couplings | under 3 s | 0.3 min |
-| logic | once, and once more for the planted fault | 1 s | under 0.1 min |
-| each drawn cell alone | DRC, LVS, extraction and one row at 3 corners | under 1 min | |
+| slice (static, carrier and baseband runs) | 3 corners and 3 couplings, 2 forced offsets, overload, band edge: 13 | 5.0 to 6.0 min | 72.0 min |
+| trim | 3 corners, 2 temperatures, 16 samples: 96 | 0.42 min | 40.3 min |
+| trim_mode | 3 corners, 2 samples: 6 | 3.7 min | 22.2 min |
+| model | 3 corners, and 1 for the planted fault | 2.6 to 2.9 min | 10.9 min |
+| dac | tt, 16 samples | 0.40 min | 6.4 min |
+| flow | once | 3.2 min | 3.2 min |
+| latch | 3 corners, 16 samples: 48 | 0.06 min | 3.0 min |
+| startup | 3 corners, a ramp and two dips each, and 3 ramps for the planted fault: 12 | 0.24 min | 2.9 min |
+| power, s11, frontend, refloop, gate_load, logic | 1, 9, 9, 3, 1 and 2 | under 0.33 min | 1.5 min |
+| each drawn cell alone | DRC, LVS, extraction and one row at 3 corners, 3 cells | 0.16 to 0.42 min | 0.8 min |
+| sum of the benches | | | 163.2 min |
 
-The latch rows run at every corner since commit b8bc5f9, which adds 32 runs of a few seconds. On one core of an idle machine a trim run takes about 27 s (trim bench at tt). The slice bench at -10 dBm takes about 45 minutes a run under full load, which is why the overload case runs with the crossings and not in CI.
+The other 13.4 CPU-minutes of the run are the Python packages, `make all` (gm/ID tables, the kQ tool, the layout and the Verilator build of bw_logic), the tests and signoff's own netlisting and extraction. On a machine of 2 cores the same work would take about 90 minutes, within CI's two hours. The slice runs take the most, because the carrier needs a maximum step of 16 ps while it is on (signoff/pending, slice_time).
 
 ## Kit
 
