@@ -79,7 +79,7 @@ The kQ tool tunes the front end on the gate load of the extracted detector with 
 
 The stretch row sensitivity_42dbm is missed at ff_hot alone. At each corner the model bench chooses the slicing level with the fewest errors at -42 dBm on 5000 bits, then counts 10,000 more at that level. At ff_hot the '1' to '0' distance at -42 dBm is 6.86 sigma of the noise estimate, more than the 6.58 sigma that two halves of 3.29 sigma need, but the level moves the threshold in steps of 1.44 sigma there, so the best level (2) leaves 3.98 sigma to the '1' and 2.88 sigma to the '0', and 20 of its 21 errors are on '0's. doc/slicing_levels.rst gives the bit error rate against input power at each level and corner. The rows with samples run them at tt unless they name their corners. At tt the slice bench found the null at code -2, sliced at code 1, and measured a gain of 52.8 from the detector output to the latch input and a noise estimate of 105 uV rms there over 1 kHz to 1 GHz (99 uV at ss_cold and 115 uV at ff_hot). The model splits that estimate at 105 kHz, one over the samples of the search's last step: 24.8 uV below, drawn once for 19 clocks, and 102.2 uV above, drawn at every clock, at tt (model bench).
 
-Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. The range rows force an offset of plus and minus 2.2 mV at the detector output (3.9 sigma of the trim samples read at the decision) on the nominal die. The overload rows send the same pattern at -10 dBm with the bits 0.4 us late at ss_cold, the worst clock-to-bit phase of the crossings' sweep (doc/crossings.rst, made on an earlier receiver at the default step). The crossings were not run again on this receiver.
+Each margin is the decided sample's distance from the threshold, referred to the detector output, in units of the .noise estimate of the noise there (the latch left out, since ngspice has no periodic noise analysis and its devices are silent in transient). The null is taken at 27 C and the slicing at the corner's temperature, so the margins contain the offset drift. The range rows force an offset of plus and minus 2.2 mV at the detector output (3.9 sigma of the trim samples read at the decision) on the nominal die. The overload rows send the same pattern at -10 dBm with the bits 0.4 us late at ss_cold, the worst clock-to-bit phase of the crossings' sweep (doc/crossings.rst, made on an earlier receiver at the default step). The carrier step is converged at -10 dBm too: at ss_cold the overload run's detector step was 271.6 mV at 16 ps (CI run of commit 3ff978e) and 267.4 mV at 8 ps, 1.5% apart, with '0' margins of 5.04 and 5.05 sigma (`signoff sim signoff/bulrush.toml slice --corner ss_cold --at rf_dbm=-10 --at bit_delay=4e-7 --at k_couple=0 --at forced_offset=0 --at carrier_hz=2.44e9 --at carrier_step=8e-12` on commit b9d13f5). The crossings were not run again on this receiver.
 
 Each drawn cell is also signed off alone by its own configuration, with zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match in netgen:
 
