@@ -437,6 +437,17 @@ Supply dips in the start-up deck
    discharged. Every time is counted from the start of the supply's last
    rise, and a run whose supply never returns fails.
 
+CI time of the fifth release
+   The first whole CI run of the converged slice bench (commit 2662259)
+   took 35.7 min and 201 CPU-minutes, with two record runs beside it. The
+   runs start in the order of their rows, and the rows of the four extra
+   slice runs and of trim_mode sat after 96 trim runs, so the last trim_mode
+   runs started 22 minutes in, and the DAC reference fault ran the model
+   bench at all three corners after the spec had ended. The rows of the long
+   runs now come first in signoff/bulrush.toml, and the fault is judged by
+   model_trim_residual at tt alone. The next run (commit 3ff978e) took
+   27.8 min and 176.6 CPU-minutes with the same figures.
+
 Logic and the model
 -------------------
 
